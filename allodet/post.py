@@ -1,0 +1,92 @@
+"""Figures of the whole-circuit benches, printed as 'name = value' for signoff.
+
+Run from the project root after a deck, as 'python3 -m allodet.post BENCH'; the deck's tables are in
+$SIGNOFF_DIR and the supply is $SIGNOFF_VDD.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from allodet import measure
+
+# columns as the decks name them, by the names that measure uses
+COLUMNS = {name: name for name in ["enable", "rst_req", "valid", "tamper", "charge", *[f"count{bit}" for bit in range(9)]]}
+COLUMNS |= {"phi1": "xanalog.phi1", "latch": "xanalog.latch", "rst": "xanalog.rst", "vref": "xanalog.vref", "pin": "pad"}
+
+
+def load(folder, name):
+    table = measure.read_table(Path(folder) / name, list(COLUMNS.values()))
+    return {"time": table["time"]} | {name: table[column] for name, column in COLUMNS.items()}
+
+
+def conversion(folder, vdd):
+    table = load(folder, "conversion.txt")
+    found = measure.conversions(table, vdd)
+    if len(found) < 3:
+        raise measure.TableError(f"{len(found)} conversions ended with valid, and the bench needs 3 (two at 10 pF, one at 11 pF)")
+    baseline, again, probed = found[:3]
+    crossed = [measure.crossing(measure.decisions(table, one, vdd)) for one in (again, probed)]
+    figures = {
+        "count_baseline": baseline.count,
+        "count_10pf": again.count,
+        "count_11pf": probed.count,
+        "repeat_counts": measure.shift(again.count, baseline.count),
+        "flags_probe": int(again.tamper == 0 and probed.tamper == 1),
+        "probe_counts": probed.count - again.count,
+        "sensitivity_per_pf": crossed[1] - crossed[0],
+        "crossing_10pf": crossed[0],
+        "energy_pj": measure.energy(table["time"], table["charge"], baseline.end, again.end, vdd) * 1e12,
+    }
+    return figures
+
+
+def false_alarm(folder, vdd):
+    extreme = measure.conversions(load(folder, "extreme.txt"), vdd)
+    nominal = measure.conversions(load(folder, "nominal.txt"), 1.2)
+    if not extreme or not nominal:
+        raise measure.TableError("a run ended without a valid conversion")
+    return {
+        "count_extreme": extreme[0].count,
+        "count_nominal": nominal[0].count,
+        "max_shift_counts": measure.shift(extreme[0].count, nominal[0].count),
+    }
+
+
+def wake(folder, vdd):
+    table = load(folder, "wake.txt")
+    found = measure.conversions(table, vdd)
+    if len(found) < 2:
+        raise measure.TableError(f"{len(found)} conversions ended with valid, and the bench needs 2")
+    enabled = measure.edges(table["time"], table["enable"], vdd / 2)
+    if len(enabled) != 1:
+        raise measure.TableError(f"enable rose {len(enabled)} times")
+    first, later = found[:2]
+    figures = {"count_first": first.count, "count_second": later.count}
+    if measure.shift(first.count, later.count) > 1:
+        raise measure.TableError(f"the first conversion ({first.count}) is not within 1 of the second ({later.count}), "
+                                 "so it is not valid and the run shows no valid conversion")
+    figures["wake_us"] = (first.start - enabled[0]) * 1e6
+    return figures
+
+
+BENCHES = {"conversion": conversion, "false_alarm": false_alarm, "wake": wake}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m allodet.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+        figures = BENCHES[argv[1]](folder, vdd)
+    except (KeyError, ValueError, measure.TableError) as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,32 @@
+* whole circuit: analog blocks, control logic, bench pin, and their drive
+
+.include ../blocks/allodet_analog.sp
+.include pin.sp
+.include control_cosim.sp
+
+* trapezoidal at reltol 1e-3 gives the same count as gear at 1e-4 in a third of the time
+.option method=trap reltol=1e-3
+
+* expected count at 10 pF for this corner's capacitor spread
+.param capscale={cap_carea/1.5e-15}
+.param count10={160/capscale}
+
+* supplies: the analog blocks alone on vdda
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* clock, reset and enable through kit buffers
+vclk clk_source 0 pulse(0 {vdd} 0 200p 200p 124.8n 250n)
+rclk clk_source clk_in 1k
+xclk clk clk_in vddd 0 sg13g2_buf_4
+vrst rst_source 0 pwl(0 0 0.5u 0 0.5002u {vdd})
+rrst rst_source rst_in 1k
+xrst rst_n rst_in vddd 0 sg13g2_buf_1
+ven enable_source 0 pwl(0 0 1.1u 0 1.1002u {vdd})
+ren enable_source enable_in 1k
+xen enable enable_in vddd 0 sg13g2_buf_1
+
+xlogic vddd 0 clk rst_n enable trip wake ref_on run rst_req valid tamper probe
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 allodet_control_cosim
+xanalog vdda 0 clk run rst_req ref_on wake pad trip allodet_analog
+xpin pad vdda 0 allodet_pin cpin=10p

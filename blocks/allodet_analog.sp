@@ -1,0 +1,20 @@
+* allodet_analog: the four analog blocks wired together
+
+.subckt allodet_analog vdd vss clk run rst_req ref_on wake pin trip
+xphases vdd vss clk run rst_req phi1 phi1_b phi2 phi2_b latch latch_b rst allodet_phases
+xtransfer vdd vss phi1 phi1_b phi2 phi2_b rst pin allodet_transfer
+xcomparator vdd vss latch latch_b pin vref rst trip allodet_comparator
+xreference vdd vss ref_on wake vref allodet_reference
+
+* estimated wiring between blocks, and the route to the pad
+cw_phi1 phi1 vss 10f
+cw_phi1_b phi1_b vss 10f
+cw_phi2 phi2 vss 10f
+cw_phi2_b phi2_b vss 10f
+cw_latch latch vss 10f
+cw_latch_b latch_b vss 10f
+cw_rst rst vss 10f
+cw_vref vref vss 10f
+cw_trip trip vss 10f
+cw_pin pin vss 50f
+.ends

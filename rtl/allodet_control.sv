@@ -1,0 +1,135 @@
+`timescale 1ns / 1ps
+
+module allodet_control (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic [8:0] baseline,
+    input  logic [5:0] threshold,
+    input  logic       trip,
+    output logic       wake,
+    output logic       ref_on,
+    output logic       run,
+    output logic       rst_req,
+    output logic [8:0] count,
+    output logic       valid,
+    output logic       tamper
+);
+
+    localparam int WAKE_CYCLES  = 64;
+    localparam int RESET_CYCLES = 4;
+
+    // the phase generator samples run on the falling edge, so transfer j has its phi1 in
+    // cycle j of COUNT and its decision sets trip before the next rising edge. the two
+    // synchroniser flops then show it on the edge that ends cycle j + 2, when cycles (0 on
+    // entry) holds j + 2, so LATENCY is subtracted from cycles.
+    localparam int LATENCY   = 2;
+    localparam int COUNT_MAX = 511;
+
+    typedef enum logic [1:0] {
+        OFF,
+        WAKE,
+        RESET,
+        COUNT
+    } state_t;
+
+    state_t     state;
+    logic [1:0] enable_sync;
+    logic [1:0] trip_sync;
+    logic [9:0] cycles;
+    logic [8:0] transfers;
+    logic       tripped;
+    logic       overflow;
+    logic [9:0] limit;
+
+    // synchronisers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable_sync <= '0;
+            trip_sync   <= '0;
+        end else begin
+            enable_sync <= {enable_sync[0], enable};
+            trip_sync   <= {trip_sync[0], trip};
+        end
+    end
+
+    // end of count
+    assign transfers = 9'(cycles - 10'(LATENCY));
+
+    // ignore trip until cycles can hold the first transfer, so a decision left from RESET
+    // or the previous conversion never ends this one early
+    assign tripped   = trip_sync[1] && (cycles > 10'(LATENCY));
+    assign overflow  = (cycles == 10'(COUNT_MAX + LATENCY)) && !tripped;
+    assign limit     = 10'(baseline) + 10'(threshold);
+
+    // state machine
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state   <= OFF;
+            cycles  <= '0;
+            wake    <= 1'b0;
+            ref_on  <= 1'b0;
+            run     <= 1'b0;
+            rst_req <= 1'b0;
+            count   <= '0;
+            valid   <= 1'b0;
+            tamper  <= 1'b0;
+        end else begin
+            valid <= 1'b0;
+
+            if (!enable_sync[1]) begin
+                state   <= OFF;
+                cycles  <= '0;
+                wake    <= 1'b0;
+                ref_on  <= 1'b0;
+                run     <= 1'b0;
+                rst_req <= 1'b0;
+            end else begin
+                case (state)
+                    OFF: begin
+                        state  <= WAKE;
+                        cycles <= '0;
+                        wake   <= 1'b1;
+                        ref_on <= 1'b1;
+                    end
+
+                    WAKE: begin
+                        cycles <= cycles + 1'b1;
+                        if (cycles == 10'(WAKE_CYCLES - 1)) begin
+                            state   <= RESET;
+                            cycles  <= '0;
+                            wake    <= 1'b0;
+                            rst_req <= 1'b1;
+                        end
+                    end
+
+                    RESET: begin
+                        cycles <= cycles + 1'b1;
+                        if (cycles == 10'(RESET_CYCLES - 1)) begin
+                            state   <= COUNT;
+                            cycles  <= '0;
+                            rst_req <= 1'b0;
+                            run     <= 1'b1;
+                        end
+                    end
+
+                    COUNT: begin
+                        cycles <= cycles + 1'b1;
+                        if (tripped || overflow) begin
+                            state   <= RESET;
+                            cycles  <= '0;
+                            run     <= 1'b0;
+                            rst_req <= 1'b1;
+                            count   <= transfers;
+                            valid   <= 1'b1;
+                            tamper  <= overflow || (10'(transfers) >= limit);
+                        end
+                    end
+
+                    default: state <= OFF;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,56 @@
+`timescale 1ns / 1ps
+
+module allodet_soc (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       trip,
+    output logic       wake,
+    output logic       ref_on,
+    output logic       run,
+    output logic       rst_req,
+    output logic [8:0] count,
+    output logic       valid,
+    output logic       tamper,
+    output logic       probe
+);
+
+    localparam logic [5:0] THRESHOLD = 6'd5;
+
+    logic [8:0] baseline;
+    logic       enrolled;
+
+    // baseline resets to all ones, so the enrolment conversion can flag only an overflow
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            baseline <= '1;
+            enrolled <= 1'b0;
+        end else if (valid && !enrolled) begin
+            baseline <= count;
+            enrolled <= 1'b1;
+        end
+    end
+
+    // the bench attaches its probe for every conversion after the second
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) probe <= 1'b0;
+        else if (valid && enrolled) probe <= 1'b1;
+    end
+
+    allodet_control control (
+        .clk,
+        .rst_n,
+        .enable,
+        .baseline,
+        .threshold(THRESHOLD),
+        .trip,
+        .wake,
+        .ref_on,
+        .run,
+        .rst_req,
+        .count,
+        .valid,
+        .tamper
+    );
+
+endmodule
