@@ -1,8 +1,13 @@
 PYTHON ?= python3
+CONFIG := signoff/allodet.toml
 
-.PHONY: all rtl sim test clean
+.PHONY: all deps rtl sim test reltol clean
 
 all: rtl
+
+# python packages that the measurement code and its tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest numpy
 
 rtl: build/rtl/allodet_soc.vvp
 
@@ -10,13 +15,22 @@ build/rtl/allodet_soc.vvp: rtl/allodet_control.sv tb/allodet_soc.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# one conversion at typical: count and TAMPER
-sim: rtl
-	signoff sim signoff/allodet.toml conversion --corner tt
+# one conversion at typical: its count and TAMPER
+sim: deps rtl
+	signoff sim $(CONFIG) single --corner tt
 
-test: rtl
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/allodet.toml
+	signoff run $(CONFIG)
+
+# the conversion bench at tt with reltol tightened tenfold, in a copy of the project under build/
+reltol: deps rtl
+	rm -rf build/reltol && mkdir -p build/reltol
+	git ls-files | tar -cf - -T - | tar -xf - -C build/reltol
+	sed -i 's/^\.option method=trap reltol=1e-4$$/.option method=trap reltol=1e-5/' build/reltol/benches/harness.sp
+	grep -q "reltol=1e-5" build/reltol/benches/harness.sp
+	$(MAKE) -C build/reltol rtl
+	cd build/reltol && signoff sim $(CONFIG) conversion --corner tt
 
 clean:
 	rm -rf build

@@ -96,7 +96,11 @@ def decisions(table, conversion, vdd):
     """
     half = vdd / 2
     time = table["time"]
-    window = (time >= conversion.start) & (time <= conversion.end)
+    # the phases run one more cycle after valid, so the counting starts where this conversion's reset ends
+    released = [when for when in edges(time, table["rst"], half, rising=False) if conversion.start < when < conversion.end]
+    if not released:
+        raise TableError(f"the conversion that ended at {conversion.end * 1e6:.3f} us never released its reset")
+    window = (time >= released[0] - 1e-9) & (time <= conversion.end)
     rises = edges(time[window], table["phi1"][window], half)
     falls = edges(time[window], table["phi1"][window], half, rising=False)
     latches = edges(time[window], table["latch"][window], half)

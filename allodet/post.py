@@ -32,6 +32,8 @@ def conversion(folder, vdd):
         "count_10pf": again.count,
         "count_11pf": probed.count,
         "repeat_counts": measure.shift(again.count, baseline.count),
+        "tamper_10pf": again.tamper,
+        "tamper_11pf": probed.tamper,
         "flags_probe": int(again.tamper == 0 and probed.tamper == 1),
         "probe_counts": probed.count - again.count,
         "sensitivity_per_pf": crossed[1] - crossed[0],
@@ -41,16 +43,11 @@ def conversion(folder, vdd):
     return figures
 
 
-def false_alarm(folder, vdd):
-    extreme = measure.conversions(load(folder, "extreme.txt"), vdd)
-    nominal = measure.conversions(load(folder, "nominal.txt"), 1.2)
-    if not extreme or not nominal:
-        raise measure.TableError("a run ended without a valid conversion")
-    return {
-        "count_extreme": extreme[0].count,
-        "count_nominal": nominal[0].count,
-        "max_shift_counts": measure.shift(extreme[0].count, nominal[0].count),
-    }
+def single(folder, vdd):
+    found = measure.conversions(load(folder, "single.txt"), vdd)
+    if not found:
+        raise measure.TableError("the run ended without a valid conversion")
+    return {"count": found[0].count, "tamper": found[0].tamper}
 
 
 def wake(folder, vdd):
@@ -70,7 +67,7 @@ def wake(folder, vdd):
     return figures
 
 
-BENCHES = {"conversion": conversion, "false_alarm": false_alarm, "wake": wake}
+BENCHES = {"single": single, "conversion": conversion, "wake": wake}
 
 
 def main(argv):

@@ -12,12 +12,12 @@ rprobe probe_tip 0 1g
 .tran 5n {1.1u + (68 + 3*8 + 1.1*count10*(2 + 11.6/10.6)) * 250n}
 
 .control
-save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref
+save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref trip
 run
 let charge = integ(-vdda#branch)
-linearize enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref charge
+linearize enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref charge trip
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.txt enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref charge
+wrdata conversion.txt enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref charge trip
 .endc
 .end

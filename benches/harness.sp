@@ -4,8 +4,9 @@
 .include pin.sp
 .include control_cosim.sp
 
-* trapezoidal at reltol 1e-3 gives the same count as gear at 1e-4 in a third of the time
-.option method=trap reltol=1e-3
+* trapezoidal runs 1.6 times as fast as gear; reltol stays at 1e-4, because at 1e-3 the comparator's
+* sub-millivolt decisions are lost in the solver's tolerance and the count moves by one or two
+.option method=trap reltol=1e-4
 
 * expected count at 10 pF for this corner's capacitor spread
 .param capscale={cap_carea/1.5e-15}

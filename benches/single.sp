@@ -1,0 +1,16 @@
+Allodet single conversion: wake and one 10 pF conversion
+
+.include harness.sp
+
+.tran 5n {1.1u + (68 + 8 + 1.1*count10) * 250n}
+
+.control
+save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref
+run
+let charge = integ(-vdda#branch)
+linearize enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref charge
+set wr_singlescale
+set wr_vecnames
+wrdata single.txt enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref charge
+.endc
+.end

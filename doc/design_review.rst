@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand arithmetic only. Each finding below has the
+case that fails, its severity, the fix taken into the design, and the test or run that covers it. A second
+reading of the plan added the case S1. Where the covering part is not built yet, the row says so and the
+item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A conversion ends with 1 in the output latch and in both synchroniser flip-flops. Without a clocked
+       reset the next COUNT sees that 1 at once (count 0 or 510, a false TAMPER on every second
+       conversion), and a floating Cp1 moves its first transfer by half a count.
+     - serious
+     - RESET runs S1 on every phi1 and clocks the comparator on every latch phase with the pin at 0 V. The
+       output latch is cleared by ``rst``, which is high while off and through RESET. The logic ignores
+       ``trip`` for the synchroniser latency at the start of COUNT.
+     - ``conversion`` bench: two back-to-back 10 pF conversions, project row ``repeat`` (counts within 1)
+       and row ``function`` (TAMPER low on the second). The logic bench that holds ``trip`` high through
+       RESET is not built yet.
+   * - R2
+     - With the Cp1 node parasitics, the pad load and the Cp1 to Cp2 coupling the typical count falls to
+       150, at the floor of its row, and the stretch slope to 14.45 counts per pF.
+     - serious
+     - Every parasitic on the Cp1 node counts as Cp1. Cp1 is drawn at 48 fF so that the count centres at
+       160 with the estimated wire loads.
+     - Row ``count_typical`` at tt in CI. The extracted core and its transfer-only row are not built yet.
+   * - R3
+     - At ss, 0 C the reference's time constant is 22 to 45 us, and the boost copy's mismatch leaves up to
+       4 mV (1.5 counts) at the first trip, so the first conversion is not valid.
+     - serious
+     - The main stack's time constant is 8.9 us at ss, 0 C, 1.08 V (budget 15 us), the boost is held for
+       64 cycles, and the boost-to-main step is 0.40 mV sigma.
+     - ``reference`` bench (row ``startup``) at every corner and ``wake`` bench (row ``wake``) at ss. The
+       runs on fixed mismatch seeds are not built yet.
+   * - R4
+     - The input pair's channel charge kicks a 2 pF reference by 3.1 mV against 0.6 mV on the pin, and the
+       difference drifts by 0.7 count between 1.2 V, 27 C and 1.32 V, 70 C.
+     - serious
+     - The reference filter is 5.8 pF of cap_cmim, and the comparator is judged with the pin model on one
+       input and the reference block on the other.
+     - ``comparator`` bench (row ``resolve``) and ``false_alarm`` bench, at every corner.
+   * - R5
+     - A fixed offset adds 2 Vos/(a VDD) counts, so 17 mV of untrimmed offset moves the count by 0.8
+       between 1.2 V and 1.08 V, which no corner run can see.
+     - serious
+     - The term is in the false-alarm budget.
+     - A recorded model run over supply with the worst offsets of the yield samples. Not built yet
+       (pending item ``supply_offsets``).
+   * - R6
+     - The yield ratio had no defined denominator, and the planted Cp1 fault left Cp1 unchanged.
+     - serious
+     - The ratio is taken against 160, and the fault repeats the Cp1 unit.
+     - The yield row and its planted fault. Not built yet (pending items ``model`` and
+       ``fault_cp1_double``).
+   * - R7
+     - The CI plan assumed a minute for a whole-circuit run that may take several times that.
+     - serious
+     - ``false_alarm`` takes the row's conditions, one run for each, side by side. One whole-circuit run
+       is timed and the CI plan is redone from it.
+     - The timed runs and the CI time in the README.
+   * - R8
+     - At ff with bcs capacitors an 11 pF pin needs about 196 counts, so a fixed 60 us run gives no
+       ``valid``.
+     - minor
+     - Each whole-circuit run stops at the expected count for its capacitor corner plus 10%.
+     - ``conversion`` bench at ff.
+   * - R9
+     - A minimum S1 already injects 0.6% of a step, so an injection bar of 0.3% fails a block whose count
+       barely moves.
+     - minor
+     - Injection is a fixed count offset, with a drift budget of 0.2 count.
+     - ``false_alarm`` bench. The transfer block bench at the supply and temperature extremes is not built
+       yet.
+   * - X1
+     - The yield row was read as running at ss and ff.
+     - not a fault
+     - None. A row with samples and no corners runs at the typical corner alone.
+     - None needed.
+   * - S1
+     - The false-alarm and model-agreement rows have a maximum of 3 and no minimum. A signed difference
+       (extreme minus reference, model minus transistors) of -8 counts would pass.
+     - serious
+     - Both figures are absolute differences.
+     - ``allodet.measure.shift`` and its test with unequal counts in both orders. The model-agreement
+       figure waits for the model.
