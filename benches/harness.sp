@@ -8,6 +8,10 @@
 * sub-millivolt decisions are lost in the solver's tolerance and the count moves by one or two
 .option method=trap reltol=1e-4
 
+* At ss, 0 C and reltol 1e-4 the operating point fails on the pad's ESD diodes, whose reverse current is
+* under 1e-17 A. One picoampere per volt on every node cures it and adds 0.6 pA to the pin, 0.001 count.
+.option rshunt=1e12
+
 * expected count at 10 pF for this corner's capacitor spread
 .param capscale={cap_carea/1.5e-15}
 .param count10={160/capscale}

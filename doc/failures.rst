@@ -48,3 +48,29 @@ Wrong comparator decisions at 1 mV
 A first comparator with a NOR output latch loaded its two latch outputs unequally and decided wrongly at
 1 mV. Another version could not block a set while cleared. The output latch was rebuilt from NAND gates
 with the clear on both input gates and on the trip_b gate, so both latch outputs see the same load.
+
+Co-simulation lost after a reset
+--------------------------------
+
+The first false-alarm deck ran its extreme condition, then changed the supply with ``alterparam`` and the
+temperature with ``option temp`` after ``reset``, and ran again. The Icarus simulation inside d_cosim
+cannot be started again within one ngspice process, so the second run had no control logic and no
+conversion. The false-alarm bench is now a command (``allodet/false_alarm.py``) that runs the
+single-conversion deck twice, in two ngspice processes, on the header and netlist that signoff gives.
+
+Count moved by the solver tolerance
+-----------------------------------
+
+To save time the whole-circuit decks were first run with ``reltol=1e-3``. The count then came out one or
+two above the first transfer that put the pin above vref, by an amount that changed from corner to corner
+(two at tt, one at ff, none at ss), because the solver's tolerance of about 1 mV on each node swamps the
+comparator's sub-millivolt inputs near the trip. The decks now use ``reltol=1e-4`` with the trapezoidal
+method, which is 1.6 times as fast as gear at the same tolerance.
+
+Operating point failure at ss
+-----------------------------
+
+At ss, 0 C with ``reltol=1e-4`` the whole circuit found no operating point, and ngspice named the pad's
+ESD diode, whose reverse current is under 1e-17 A there. The pin is undriven at DC until the phase
+generator's latches settle. ``.option rshunt=1e12`` in the whole-circuit harness cures it, at a cost of
+0.6 pA into the pin.

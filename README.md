@@ -1,0 +1,63 @@
+# Allodet
+
+Allodet is a pin-tamper detector for a health-patch SoC on IHP SG13G2. It measures the capacitance of one
+package pin, about 10 pF, as a count of about 160 clock cycles, and raises TAMPER when a probe adds 1 pF.
+A 48 fF cap_cmim capacitor Cp1 is charged to VDD and shares its charge with Cp2 (ten 50 fF units), which
+then shares with the pin. Each 4 MHz cycle moves the series value of the two capacitors times the
+remaining headroom, so the count to a ratiometric VDD/2 trip is about ln 2 (Cpin + Cp2) / 45.5 fF, some 15
+counts per pF. The pin-side switch only loads Cp2, so its parasitics move the step by under one percent.
+The technique follows the thesis "Detection of small changes in terminal capacitance for sensing physical
+attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage charge transfer).
+
+```
+ clk 4 MHz --> phases --phi1,phi2--> transfer network --pin--> comparator --trip--+
+ (bench)      (non-overlap,  rst -->  S1 Cp1 S2 Cp2 S3     |       ^ vref          |
+              drivers)  <-- run, rst_req                   |    reference VDD/2    |
+                  ^                                       pad      ^ ref_on, wake  |
+                  +------------- conversion control (SystemVerilog) <--------------+
+                                  enable, baseline, threshold --> count, valid, tamper
+ bench pin: pad -- ESD diodes (kit) -- Rs 100 ohm -- Cpin 10 pF
+```
+
+| block | file | contents |
+| --- | --- | --- |
+| transfer network | `blocks/allodet_transfer.sp` | S1, Cp1, S2, Cp2, S3, stacked reset switches on the pin and on Cp2 |
+| comparator | `blocks/allodet_comparator.sp` | double-tail latch, NMOS input pair, NAND output latch cleared by `rst` |
+| reference | `blocks/allodet_reference.sp` | four diode-connected PMOS with bodies at their sources, 5.8 pF filter, switched boost stack |
+| phase generator | `blocks/allodet_phases.sp` | requests sampled on both clock edges, non-overlap, switch drivers |
+| wiring | `blocks/allodet_analog.sp` | the four blocks and the estimated wiring between them |
+| control | `rtl/allodet_control.sv` | OFF, WAKE (64 cycles), RESET (4 cycles), COUNT; count, valid, tamper |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs these tools, which it finds on the machine and does not install: `signoff` (the
+sign-off command), ngspice 45 with XSPICE and d_cosim for Icarus, Icarus Verilog, Yosys, GNU make and the
+IHP SG13G2 PDK under `$PDK_ROOT`. Python packages (numpy, pytest) are installed by the Makefile.
+
+```
+make sim     # one conversion at typical: prints its count and TAMPER
+make test    # what CI runs: the measurement tests and signoff run signoff/allodet.toml
+```
+
+`make test` ends with the verdict of `signoff run`. Only SIGNOFF PASS is signed off. While items stand in
+`signoff/pending`, the verdict is SIGNOFF OPEN, and the design is not released.
+
+`make reltol` runs the conversion bench at tt once more with reltol tightened tenfold, in a copy of the
+project under `build/`.
+
+## Simulation time
+
+SIMULATION_TIME
+
+## Documents
+
+| document | contents |
+| --- | --- |
+| `doc/datasheet.rst` | ports, operation and figures |
+| `doc/design_review.rst` | faults found in the plan, their fixes and the tests that cover them |
+| `doc/failures.rst` | design failures met, with cause and fix |
+| `signoff/pending` | rows and parts of the specification that are not met or not built yet |
