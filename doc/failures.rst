@@ -74,3 +74,15 @@ At ss, 0 C with ``reltol=1e-4`` the whole circuit found no operating point, and 
 ESD diode, whose reverse current is under 1e-17 A there. The pin is undriven at DC until the phase
 generator's latches settle. ``.option rshunt=1e12`` in the whole-circuit harness cures it, at a cost of
 0.6 pA into the pin.
+
+Pin leakage at ff, 70 C
+-----------------------
+
+With one 1 um by 0.5 um NMOS as the pin's reset switch and a 0.3 um by 0.5 um one on Cp2, the 10 pF count
+at ff was 182 at 1.32 V, 70 C against 177 at 1.2 V, 27 C, a shift of 5 counts against the limit of 3
+(``false_alarm`` bench, schematic). The pin lost about 5 nA and Cp2 about 2.4 nA to the off switches, 50
+times the plan's 100 pA. The kit's thin-oxide NMOS has halo implants, so a longer channel leaks more, not
+less: 0.64 nA per um at 0.13 um and 5 nA per um at 0.5 um (ff, 70 C, 0.62 V). Each reset switch is now a
+stack of two 0.3 um by 0.13 um devices, which leaks 65 pA and still gives the pin a 70 ns time constant at
+ss. The shift at ff is now 0 counts at all four extremes, with interpolated crossings within 1 count of
+each other.

@@ -30,7 +30,36 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic: the four analog blocks as transistors with estimated wire loads,
+the control logic in Icarus through d_cosim, and the kit's standard-cell buffers between them. None comes
+from an extracted layout or from the model, because neither is built yet. Each was made by
+`signoff sim signoff/allodet.toml BENCH --corner C`, one bench at one corner, on 2026-12-23. Figures in
+parentheses are measured at a corner that the row does not judge.
+
+| row | figure | limit | tt | ss | ff |
+| --- | --- | --- | --- | --- | --- |
+| count_typical | conversion.count_10pf | 150 to 170 counts, tt | 160 | (147) | (175) |
+| function | conversion.flags_probe | at least 1 | 1 | 1 | 1 |
+| probe | conversion.probe_counts | at least 10 counts | 15 | 14 | 16 |
+| false_alarm | false_alarm.max_shift_counts | at most 3 counts | 0 | 0 | 0 |
+| energy | conversion.energy_pj | at most 200 pJ, tt | 109.2 | (56.7) | (559) |
+| wake | wake.wake_us | at most 20 us, ss | | 16.65 | |
+| sensitivity (stretch) | conversion.sensitivity_per_pf | at least 14.5 counts/pF, tt | 15.34 | (14.02) | (16.85) |
+| resolve | comparator.resolve_ns | at most 125 ns | 4.05 | 5.46 | 3.83 |
+| noise | noise.input_noise_mv | at most 0.5 mV rms | 0.228 | 0.207 | 0.259 |
+| startup | reference.settle_us | at most 20 us | 0.384 | 9.07 | 0.053 |
+| repeat (project) | conversion.repeat_counts | at most 1 count | 0 | 0 | 0 |
+
+false_alarm is the worst of the four supply and temperature extremes at each corner. The noise figure is an
+estimate from `.noise` of the first stage at its integration point, because ngspice has no periodic noise
+analysis. The energy at ff is dominated by the reference stack, whose subthreshold current rises to 7.3 uA
+at 1.32 V and 70 C. The rows yield, model_agreement, logic_bench, logic_reset, setup_slack, hold_slack and
+route wait for the model, the logic bench and the flow script, and stand in `signoff/pending`.
+
+![Conversion at tt](doc/figures/conversion_tt.png)
+
+The plot shows pin minus vref at each comparator decision of the 10 pF and 11 pF conversions of the
+conversion bench at tt (schematic), drawn by `doc/figures/plot_conversion.py`.
 
 ## Use
 
