@@ -4,8 +4,8 @@
 .include pin.sp
 .include control_cosim.sp
 
-* trapezoidal runs 1.6 times as fast as gear; reltol stays at 1e-4, because at 1e-3 the comparator's
-* sub-millivolt decisions are lost in the solver's tolerance and the count moves by one or two
+* trapezoidal runs 1.6 times as fast as gear; reltol stays at 1e-4, because the node tolerance at 1e-3,
+* about 1 mV, is the size of the comparator's input near the trip
 .option method=trap reltol=1e-4
 
 * At ss, 0 C and reltol 1e-4 the operating point fails on the pad's ESD diodes, whose reverse current is

@@ -63,3 +63,35 @@ Figures
 The figures are listed in the README, each with the run that made it. All come from the schematic with
 estimated wire loads (2 fF on each internal net, 10 fF between blocks, 50 fF on the pin route). No block is
 drawn yet, so no figure comes from an extracted layout and no area is reported.
+
+Crossing conditions
+-------------------
+
+The comparator, noise and reference benches were run once outside CI at the crossings that the ranges
+allow, with ``signoff sim`` on the schematic: ff at 1.08 V, 70 C and at 1.32 V, 0 C; ss at 1.32 V, 70 C
+and at 1.08 V, 70 C; and passives against transistors (ss at 1.08 V, 0 C with bcs passives, ff at 1.32 V,
+70 C with wcs passives, in a configuration of their own). Every run met its row. The extremes were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+     - Limit
+   * - resolve_ns
+     - 6.31
+     - ss, 1.08 V, 70 C
+     - at most 125
+   * - input_noise_mv
+     - 0.261
+     - ff, 1.08 V, 70 C
+     - at most 0.5
+   * - settle_us
+     - 7.47
+     - ss, 1.08 V, 0 C, bcs passives
+     - at most 20
+
+The transfer network and the phase generator have no short bench of their own yet. They meet the supply and
+temperature crossings inside the whole circuit, where the false_alarm bench runs all four extremes at each
+process corner, but the passive crossings were not run for them (pending item ``transfer_bench``).

@@ -58,14 +58,15 @@ cannot be started again within one ngspice process, so the second run had no con
 conversion. The false-alarm bench is now a command (``allodet/false_alarm.py``) that runs the
 single-conversion deck twice, in two ngspice processes, on the header and netlist that signoff gives.
 
-Count moved by the solver tolerance
------------------------------------
+Late decisions at reltol 1e-3
+-----------------------------
 
-To save time the whole-circuit decks were first run with ``reltol=1e-3``. The count then came out one or
-two above the first transfer that put the pin above vref, by an amount that changed from corner to corner
-(two at tt, one at ff, none at ss), because the solver's tolerance of about 1 mV on each node swamps the
-comparator's sub-millivolt inputs near the trip. The decks now use ``reltol=1e-4`` with the trapezoidal
-method, which is 1.6 times as fast as gear at the same tolerance.
+To save time the first whole-circuit run at tt used ``reltol=1e-3``, with an earlier version of the
+comparator. It counted 161, although the pin was already 3.0 mV above vref at the decision after transfer
+160. The solver's node tolerance at 1e-3 is about 1 mV, the size of the comparator's input near the trip,
+so the decks were moved to ``reltol=1e-4`` with the trapezoidal method (1.6 times as fast as gear there).
+With the final comparator at 1e-4 the count at tt is 160, the first decision at which the pin is above vref
+by more than 0.4 mV. The two causes, the earlier comparator and the tolerance, were not separated by a run.
 
 Operating point failure at ss
 -----------------------------

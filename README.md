@@ -32,9 +32,10 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
 
 Every figure comes from the schematic: the four analog blocks as transistors with estimated wire loads,
 the control logic in Icarus through d_cosim, and the kit's standard-cell buffers between them. None comes
-from an extracted layout or from the model, because neither is built yet. Each was made by
-`signoff sim signoff/allodet.toml BENCH --corner C`, one bench at one corner, on 2026-12-23. Figures in
-parentheses are measured at a corner that the row does not judge.
+from an extracted layout or from the model, because neither is built yet. They were made by the CI run of
+`signoff run signoff/allodet.toml` on 2026-12-23 (verdict SIGNOFF OPEN, every built row met), and the same
+values came from `signoff sim` runs of each bench at each corner. Figures in parentheses were printed by
+the same runs at a corner that the row does not judge. resolve is the slower of the two signs.
 
 | row | figure | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- |
@@ -80,7 +81,21 @@ project under `build/`.
 
 ## Simulation time
 
-SIMULATION_TIME
+One whole-circuit run at ss (wake and three conversions, about 148 us of simulated time) took 1005 s of
+wall time in CI, with eight runs side by side on eight cores, and 936 s in an earlier `signoff sim` run
+beside seven others. The conversion runs at tt and ff took 1106 s and 1208 s, each false-alarm point (two
+runs of a wake and one conversion) 761 to 965 s, and the wake run 726 s. The comparator, noise and
+reference benches take under 30 s each.
+
+The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 2064 s, 34 minutes, on eight cores,
+against an aim of 30. The longest bench is the conversion at ff, at 1208 s. The run is bound by the 19
+whole-circuit runs, about 237 core-minutes in all, and the plan to bring it under 30 minutes is to cut the
+time per step: the phase generator holds 94 of the circuit's 250 or so transistors, and its six static
+latches can be made smaller, because every device is evaluated at every time point.
+
+The decks use the trapezoidal method with `reltol=1e-4`, because at `reltol=1e-3` the solver's node
+tolerance of about 1 mV is the size of the comparator's input near the trip.
+RELTOL_CHECK
 
 ## Documents
 
