@@ -90,12 +90,14 @@ reference benches take under 30 s each.
 The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 2064 s, 34 minutes, on eight cores,
 against an aim of 30. The longest bench is the conversion at ff, at 1208 s. The run is bound by the 19
 whole-circuit runs, about 237 core-minutes in all, and the plan to bring it under 30 minutes is to cut the
-time per step: the phase generator holds 94 of the circuit's 250 or so transistors, and its six static
+time per step: the phase generator holds 94 of the whole circuit's 194 transistors, and its six static
 latches can be made smaller, because every device is evaluated at every time point.
 
 The decks use the trapezoidal method with `reltol=1e-4`, because at `reltol=1e-3` the solver's node
 tolerance of about 1 mV is the size of the comparator's input near the trip.
-RELTOL_CHECK
+`make reltol` ran the conversion bench at tt once with `reltol=1e-5` on 2026-12-23: the counts were the
+same (160, 160 and 175), the interpolated slope 15.338 against 15.336 counts per pF and the energy
+109.19 against 109.25 pJ. It took 2076 s. `make sim` took 389 s and printed a count of 160 with TAMPER low.
 
 ## Documents
 
