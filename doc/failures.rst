@@ -31,7 +31,8 @@ False wake pulse without a reset
 --------------------------------
 
 With ``rst_n`` high from the start of a co-simulation, the control logic was never reset, and its unknown
-synchroniser state gave a ``wake`` pulse from 0.30 to 0.55 us. ngspice starts the d_cosim inputs at 0,
+synchroniser state gave a ``wake`` pulse from 0.30 to 0.55 us (a plain ngspice co-simulation at tt with a
+stand-in ``trip``). ngspice starts the d_cosim inputs at 0,
 which Icarus does not see as a falling edge of ``rst_n``. The benches hold ``rst_n`` low for the first
 0.5 us.
 
@@ -40,7 +41,7 @@ Slow reference settling at ss
 
 The first wake-up boost joined vref through a small transmission gate (0.5 um and 1 um), which was nearly
 off at mid-rail at ss, 0 C, 1.08 V, so the boost settled vref slowly. The gate was widened to 2 um and
-4 um, and the reference now settles in 9.1 us at ss (``reference`` bench).
+4 um, and the reference now settles in 9.1 us at ss (``reference`` bench, schematic).
 
 Wrong comparator decisions at 1 mV
 ----------------------------------
@@ -62,10 +63,10 @@ Late decisions at reltol 1e-3
 -----------------------------
 
 To save time the first whole-circuit run at tt used ``reltol=1e-3``, with an earlier version of the
-comparator. It counted 161, although the pin was already 3.0 mV above vref at the decision after transfer
+comparator (``conversion`` bench, schematic). It counted 161, although the pin was already 3.0 mV above vref at the decision after transfer
 160. The solver's node tolerance at 1e-3 is about 1 mV, the size of the comparator's input near the trip,
 so the decks were moved to ``reltol=1e-4`` with the trapezoidal method (1.6 times as fast as gear there).
-With the final comparator at 1e-4 the count at tt is 160, the first decision at which the pin is above vref
+With the final comparator at 1e-4 the count at tt is 160 (``conversion`` bench, schematic), the first decision at which the pin is above vref
 by more than 0.4 mV. The two causes, the earlier comparator and the tolerance, were not separated by a run.
 
 Operating point failure at ss
@@ -83,7 +84,8 @@ With one 1 um by 0.5 um NMOS as the pin's reset switch and a 0.3 um by 0.5 um on
 at ff was 182 at 1.32 V, 70 C against 177 at 1.2 V, 27 C, a shift of 5 counts against the limit of 3
 (``false_alarm`` bench, schematic). The pin lost about 5 nA and Cp2 about 2.4 nA to the off switches, 50
 times the plan's 100 pA. The kit's thin-oxide NMOS has halo implants, so a longer channel leaks more, not
-less: 0.64 nA per um at 0.13 um and 5 nA per um at 0.5 um (ff, 70 C, 0.62 V). Each reset switch is now a
-stack of two 0.3 um by 0.13 um devices, which leaks 65 pA and still gives the pin a 70 ns time constant at
-ss. The shift at ff is now 0 counts at all four extremes, with interpolated crossings within 1 count of
-each other.
+less: 0.64 nA per um at 0.13 um and 5 nA per um at 0.5 um (ff, 70 C, 0.62 V, plain ngspice operating
+points of single devices). Each reset switch is now a stack of two 0.3 um by 0.13 um devices, which leaks
+65 pA and has 6.5 kohm at ss (the same kind of runs), so the pin's reset time constant is 70 ns. The shift
+at ff is now 0 counts at all four extremes, with interpolated crossings within 1 count of each other
+(``false_alarm`` bench, schematic).
