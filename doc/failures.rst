@@ -47,7 +47,7 @@ Wrong comparator decisions at 1 mV
 ----------------------------------
 
 A first comparator with a NOR output latch loaded its two latch outputs unequally and decided wrongly at
-1 mV. Another version could not block a set while cleared. The output latch was rebuilt from NAND gates
+1 mV (``comparator`` bench, schematic). Another version could not block a set while cleared. The output latch was rebuilt from NAND gates
 with the clear on both input gates and on the trip_b gate, so both latch outputs see the same load.
 
 Co-simulation lost after a reset
