@@ -67,7 +67,7 @@ item stands in ``signoff/pending``.
      - serious
      - ``false_alarm`` takes the row's conditions, one run for each, side by side. One whole-circuit run
        is timed and the CI plan is redone from it.
-     - The timed runs and the CI time in the README: 1005 s for the conversion run at ss, 34 minutes for
+     - The timed runs and the CI time in the README: 988 s for the conversion run at ss, 33 minutes for
        the whole CI run on eight cores.
    * - R8
      - At ff with bcs capacitors an 11 pF pin needs about 196 counts, so a fixed 60 us run gives no

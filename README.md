@@ -32,7 +32,7 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
 
 Every figure comes from the schematic: the four analog blocks as transistors with estimated wire loads,
 the control logic in Icarus through d_cosim, and the kit's standard-cell buffers between them. None comes
-from an extracted layout or from the model, because neither is built yet. They were made by the CI run of
+from an extracted layout or from the model, because neither is built yet. They were made by the final CI run of
 `signoff run signoff/allodet.toml` on 2026-12-23 (verdict SIGNOFF OPEN, every built row met), and the same
 values came from `signoff sim` runs of each bench at each corner. Figures in parentheses were printed by
 the same runs at a corner that the row does not judge. resolve is the slower of the two signs.
@@ -81,17 +81,17 @@ project under `build/`.
 
 ## Simulation time
 
-One whole-circuit run at ss (wake and three conversions, about 148 us of simulated time) took 1005 s of
-wall time in CI, with eight runs side by side on eight cores, and 936 s in an earlier `signoff sim` run
-beside seven others. The conversion runs at tt and ff took 1106 s and 1208 s, each false-alarm point (two
-runs of a wake and one conversion) 761 to 965 s, and the wake run 726 s. The comparator, noise and
-reference benches take under 30 s each.
+One whole-circuit run at ss (wake and three conversions, about 148 us of simulated time) took 988 s of
+wall time in the final CI run, with eight runs side by side on eight cores. In the same run the conversion
+runs at tt and ff took 1071 s and 1135 s, each false-alarm point (two runs of a wake and one conversion)
+722 to 887 s, and the wake run 665 s. The comparator, noise and reference benches take under 30 s each.
 
-The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 2064 s, 34 minutes, on eight cores,
-against an aim of 30. The longest bench is the conversion at ff, at 1208 s. The run is bound by the 19
-whole-circuit runs, about 237 core-minutes in all, and the plan to bring it under 30 minutes is to cut the
-time per step: the phase generator holds 94 of the whole circuit's 194 transistors, and its six static
-latches can be made smaller, because every device is evaluated at every time point.
+The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 1963 s, 33 minutes, on eight cores,
+against an aim of 30 (2064 s in an earlier full run). The longest bench is the conversion at ff, at 1135 s.
+The run is bound by the 19 whole-circuit runs, about 225 core-minutes in all, and the plan to bring it
+under 30 minutes is to cut the time per step: the phase generator holds 94 of the whole circuit's 194
+transistors, and its six static latches can be made smaller, because every device is evaluated at every
+time point.
 
 The decks use the trapezoidal method with `reltol=1e-4`, because at `reltol=1e-3` the solver's node
 tolerance of about 1 mV is the size of the comparator's input near the trip.
