@@ -163,3 +163,32 @@ def test_time_must_rise(tmp_path):
     path = write(tmp_path / "table.txt", ["time", "valid"], [[0, 0], [2e-9, 1.2], [1e-9, 1.2]])
     with pytest.raises(measure.TableError):
         measure.read_table(path, ["valid"])
+
+
+def test_decisions_skip_the_cycle_before_reset(tmp_path):
+    # The phases lag rst_req by a cycle, so the cycle in which valid rises still transfers with rst low and
+    # the pin high. That decision belongs to the conversion that just ended.
+    vdd, step = 1.2, 25e-9
+    names = ["time", "rst_req", "valid", "tamper", *[f"count{bit}" for bit in range(9)], "phi1", "latch", "rst", "pin", "vref"]
+    rows, now, pin = [[0.0] * (len(names) - 1) + [vdd / 2]], step, 0.0
+    for index in range(3):
+        for cycle in range(26 if index < 2 else 2):
+            for tick in range(10):
+                request = cycle < 4 and index < 2
+                reset = 1 <= cycle <= 4 and index < 2
+                valid = cycle == 0 and index > 0
+                if reset:
+                    pin = 0.0
+                elif cycle > 4 and tick == 5:
+                    pin += vdd / 40
+                rows.append([now, vdd * request, vdd * valid, 0.0, *[vdd * (21 >> bit & 1) for bit in range(9)],
+                             vdd * (1 <= tick <= 4), vdd * (6 <= tick <= 9), vdd * reset, pin, vdd / 2])
+                now += step
+    path = write(tmp_path / "table.txt", names, rows)
+    table = measure.read_table(path, names[1:])
+    found = measure.conversions(table, vdd)
+    assert len(found) == 2
+    for conversion in found:
+        samples = measure.decisions(table, conversion, vdd)
+        assert samples[0] < 0
+        assert measure.crossing(samples) == pytest.approx(20.0, abs=1e-6)
