@@ -82,12 +82,13 @@ project under `build/`.
 ## Simulation time
 
 One whole-circuit run at ss (wake and three conversions, about 148 us of simulated time) took 988 s of
-wall time in the final CI run, with eight runs side by side on eight cores. In the same run the conversion
+wall time in a CI run of 2026-12-23, with eight runs side by side on eight cores. In the same run the conversion
 runs at tt and ff took 1071 s and 1135 s, each false-alarm point (two runs of a wake and one conversion)
 722 to 887 s, and the wake run 665 s. The comparator, noise and reference benches take under 30 s each.
 
-The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 1963 s, 33 minutes, on eight cores,
-against an aim of 30 (2064 s in an earlier full run). The longest bench is the conversion at ff, at 1135 s.
+The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 1891 s, 32 minutes, on eight cores,
+against an aim of 30 (1963 s and 2064 s in two earlier full runs, the first of these the run whose bench
+times are given above). The longest bench is the conversion at ff, at 1135 s.
 The run is bound by the 19 whole-circuit runs, about 225 core-minutes in all, and the plan to bring it
 under 30 minutes is to cut the time per step: the phase generator holds 94 of the whole circuit's 194
 transistors, and its six static latches can be made smaller, because every device is evaluated at every
