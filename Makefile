@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/allodet.toml
 
-.PHONY: all deps rtl sim test reltol clean
+.PHONY: all deps rtl layout sim test reltol clean
 
 all: rtl
 
@@ -14,6 +14,19 @@ rtl: build/rtl/allodet_soc.vvp
 build/rtl/allodet_soc.vvp: rtl/allodet_control.sv tb/allodet_soc.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# core layout from the magic scripts; each script saves its cell and writes its gds in build/layout
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE := allodet_transfer allodet_comparator
+
+layout: $(CORE:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/$*.magic.log; exit 1; }
 
 # one conversion at typical: its count and TAMPER
 sim: deps rtl
