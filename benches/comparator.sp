@@ -1,6 +1,7 @@
 allodet comparator decision time
 
 .include pin.sp
+.include ../blocks/allodet_reference.sp
 
 * supplies
 vsupply vdd 0 {vdd}

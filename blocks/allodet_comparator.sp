@@ -41,16 +41,4 @@ xtripb_p3 trip_b clear_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xtripb_n1 trip_b reset_b tripb_mid1 vss sg13_lv_nmos w=0.9u l=0.13u
 xtripb_n2 tripb_mid1 trip tripb_mid2 vss sg13_lv_nmos w=0.9u l=0.13u
 xtripb_n3 tripb_mid2 clear_b vss vss sg13_lv_nmos w=0.9u l=0.13u
-
-* wire estimates
-cw_tail tail vss 2f
-cw_stage_p stage_p vss 2f
-cw_stage_n stage_n vss 2f
-cw_latch_top latch_top vss 2f
-cw_out_p out_p vss 2f
-cw_out_n out_n vss 2f
-cw_set_b set_b vss 2f
-cw_reset_b reset_b vss 2f
-cw_clear_b clear_b vss 2f
-cw_trip_b trip_b vss 2f
 .ends allodet_comparator

@@ -6,9 +6,10 @@
 * narrow and short: every fF on node pump adds to cp1 one for one
 xs1 pump phi1_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* cp1, 5.6 um square
-* drawn 48 fF, so that with about 3 fF of switch junction and wire the count centres at 160
-xcp1 pump vss cap_cmim w=5.6u l=5.6u
+* cp1, 5.55 um square
+* drawn 47.1 fF: with the 2.8 fF of wire and coupling that extraction puts on pump, this equals the
+* 48 fF and 2 fF wire estimate with which the schematic centred the count at 160
+xcp1 pump vss cap_cmim w=5.55u l=5.55u
 
 * s2, cp1 to cp2
 xs2n pump phi2 share vss sg13_lv_nmos w=0.3u l=0.13u
@@ -39,10 +40,4 @@ xrpin_top pin rst pin_mid vss sg13_lv_nmos w=0.3u l=0.13u
 xrpin_bottom pin_mid rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrshare_top share rst share_mid vss sg13_lv_nmos w=0.3u l=0.13u
 xrshare_bottom share_mid rst vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-* estimated wiring
-cw_pump pump vss 2f
-cw_share share vss 2f
-cw_pin_mid pin_mid vss 2f
-cw_share_mid share_mid vss 2f
 .ends

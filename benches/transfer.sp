@@ -1,0 +1,65 @@
+Allodet transfer: phase generator and transfer network from reset into the pin
+
+.include ../blocks/allodet_phases.sp
+.include pin.sp
+
+* The trapezoidal method stopped with 'timestep too small' in the pad's upper ESD diode, and without
+* rshunt the operating point failed on that diode at ss, 0 C, 1.32 V, whose reverse current is far below
+* one picoampere there. Gear with one picoampere per volt on every node ran at both.
+.option method=gear reltol=1e-4 rshunt=1e12
+
+vsupply vdd 0 {vdd}
+
+* clock, reset request and run through kit cells, as the logic drives them
+* rst_req rises after the third rising clock edge and run takes over four cycles later; both change
+* a nanosecond after the source edge, as the logic's outputs do
+vclk clk_source 0 pulse(0 {vdd} 50n 200p 200p 124.8n 250n)
+rclk clk_source clk_in 1k
+xclk clk clk_in vdd 0 sg13g2_buf_4
+vrst_req rst_req_source 0 pwl(0 0 551n 0 551.2n {vdd} 1551n {vdd} 1551.2n 0)
+rrst_req rst_req_source rst_req_in 1k
+xrst_req rst_req rst_req_in vdd 0 sg13g2_buf_1
+vrun run_source 0 pwl(0 0 1551n 0 1551.2n {vdd})
+rrun run_source run_in 1k
+xrun run run_in vdd 0 sg13g2_buf_1
+
+xphases vdd 0 clk run rst_req phi1 phi1_b phi2 phi2_b latch latch_b rst allodet_phases
+xtransfer vdd 0 phi1 phi1_b phi2 phi2_b rst pad allodet_transfer
+
+* The comparator is replaced by kit inverters with about the gate charge of its clock and clear inputs,
+* and by its input capacitance below 0.2 V at the pad. Its kickback returns within each cycle and is judged
+* on the comparator bench, and the comparator would add a third to the run time.
+xlatch_load latch_load latch vdd 0 sg13g2_inv_4
+xlatch_b_load latch_b_load latch_b vdd 0 sg13g2_inv_1
+xclear_load clear_load rst vdd 0 sg13g2_inv_1
+cinput pad 0 7f
+
+* wiring between blocks and the route to the pad
+cw_phi1 phi1 0 10f
+cw_phi1_b phi1_b 0 10f
+cw_phi2 phi2 0 10f
+cw_phi2_b phi2_b 0 10f
+cw_latch latch 0 10f
+cw_latch_b latch_b 0 10f
+cw_rst rst 0 10f
+cw_pin pad 0 50f
+xpin pad vdd 0 allodet_pin cpin=10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save pad phi1 phi1_b phi2 phi2_b latch latch_b rst rst_req
+
+* two idle cycles, four of reset, then 42 transfers
+tran 25n 12.3u
+wrdata transfer_corner.txt pad phi1 phi1_b phi2 phi2_b latch latch_b rst rst_req
+
+* the same process corner at 1.2 V and 27 C; reset restores the deck's temperature, so it is set after
+alterparam vdd=1.2
+reset
+option temp=27
+tran 25n 12.3u
+wrdata transfer_nominal.txt pad phi1 phi1_b phi2 phi2_b latch latch_b rst rst_req
+.endc
+.end

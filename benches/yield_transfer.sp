@@ -1,0 +1,38 @@
+Allodet transfer step: the transfer network on the phase generator's timing, into the pin
+
+.include pin.sp
+
+.option method=gear reltol=1e-4 rshunt=1e12
+
+vsupply vdd 0 {vdd}
+
+* Ideal phases stand in for the phase generator, whose 94 transistors make the transfer bench's run
+* thirty times as long as this one. Their edges follow its outputs there at tt, 1.2 V and 27 C.
+vphi1 phi1 0 pulse(0 {vdd} 804.6n 0.15n 0.15n 120.8n 250n)
+vphi1_b phi1_b 0 pulse({vdd} 0 804.5n 0.2n 0.2n 120.8n 250n)
+vphi2 phi2 0 pulse(0 {vdd} 1929.6n 0.15n 0.15n 120.9n 250n)
+vphi2_b phi2_b 0 pulse({vdd} 0 1929.5n 0.2n 0.2n 120.9n 250n)
+vrst rst 0 pwl(0 {vdd} 1800.4n {vdd} 1800.6n 0)
+
+* latch and rst_req drive nothing here, and only mark the decisions and the start for the measurement
+vlatch latch 0 pulse(0 {vdd} 929.6n 0.15n 0.15n 120.9n 250n)
+vrst_req rst_req 0 pwl(0 0 551n 0 551.2n {vdd} 1551n {vdd} 1551.2n 0)
+
+xtransfer vdd 0 phi1 phi1_b phi2 phi2_b rst pad allodet_transfer
+
+* the comparator's input capacitance below 0.2 V, and the route to the pad
+cinput pad 0 7f
+cw_pin pad 0 50f
+xpin pad vdd 0 allodet_pin cpin=10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save pad phi1 phi2 latch rst rst_req
+
+* four cycles of reset, then 42 transfers
+tran 25n 12.3u
+wrdata transfer.txt pad phi1 phi2 latch rst rst_req
+.endc
+.end
