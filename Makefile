@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/allodet.toml
 
-.PHONY: all deps rtl layout sim test reltol clean
+.PHONY: all deps rtl layout sim test reltol pin20 wake-mismatch crossings clean
 
 all: rtl
 
@@ -29,12 +29,16 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@ || { tail -20 build/layout/$*.magic.log; exit 1; }
 
 # one conversion at typical: its count and TAMPER
-sim: deps rtl
+sim: deps rtl layout
 	signoff sim $(CONFIG) single --corner tt
 
-test: deps rtl
+# both configurations are run, and either verdict can fail the target
+test: deps rtl layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # the conversion bench at tt with reltol tightened tenfold, in a copy of the project under build/
 reltol: deps rtl
@@ -44,6 +48,18 @@ reltol: deps rtl
 	grep -q "reltol=1e-5" build/reltol/benches/harness.sp
 	$(MAKE) -C build/reltol rtl
 	cd build/reltol && signoff sim $(CONFIG) conversion --corner tt
+
+# records outside ci: the whole circuit at 20 pF at each corner, the wake bench at ss on three
+# fixed mismatch seeds, and the transfer bench at the crossings of the supply, temperature and
+# passive ranges
+pin20: deps rtl layout
+	signoff sim $(CONFIG) single --at cpin=20p -j 3
+
+wake-mismatch: deps rtl layout
+	signoff sim $(CONFIG) wake --corner ss --samples 3 -j 3
+
+crossings: deps rtl layout
+	signoff sim benches/crossings.toml transfer -j 2
 
 clean:
 	rm -rf build

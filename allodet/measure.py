@@ -86,6 +86,17 @@ def conversions(table, vdd):
     return found
 
 
+def released(table, conversion, vdd):
+    """The fall of rst that ends the conversion's reset, where its first transfer starts.
+
+    The phases run one more cycle after valid, so the edge is looked for after the conversion's own rst_req.
+    """
+    falls = [when for when in edges(table["time"], table["rst"], vdd / 2, rising=False) if conversion.start < when < conversion.end]
+    if not falls:
+        raise TableError(f"the conversion that ended at {conversion.end * 1e6:.3f} us never released its reset")
+    return falls[0]
+
+
 def decisions(table, conversion, vdd):
     """pin - vref at each comparator decision of the counting part of a conversion, in order.
 
@@ -96,11 +107,7 @@ def decisions(table, conversion, vdd):
     """
     half = vdd / 2
     time = table["time"]
-    # the phases run one more cycle after valid, so the counting starts where this conversion's reset ends
-    released = [when for when in edges(time, table["rst"], half, rising=False) if conversion.start < when < conversion.end]
-    if not released:
-        raise TableError(f"the conversion that ended at {conversion.end * 1e6:.3f} us never released its reset")
-    window = (time >= released[0] - 1e-9) & (time <= conversion.end)
+    window = (time >= released(table, conversion, vdd) - 1e-9) & (time <= conversion.end)
     rises = edges(time[window], table["phi1"][window], half)
     falls = edges(time[window], table["phi1"][window], half, rising=False)
     latches = edges(time[window], table["latch"][window], half)

@@ -63,7 +63,7 @@ def wake(folder, vdd):
     if measure.shift(first.count, later.count) > 1:
         raise measure.TableError(f"the first conversion ({first.count}) is not within 1 of the second ({later.count}), "
                                  "so it is not valid and the run shows no valid conversion")
-    figures["wake_us"] = (first.start - enabled[0]) * 1e6
+    figures["wake_us"] = (measure.released(table, first, vdd) - enabled[0]) * 1e6
     return figures
 
 

@@ -12,9 +12,11 @@
 * under 1e-17 A. One picoampere per volt on every node cures it and adds 0.6 pA to the pin, 0.001 count.
 .option rshunt=1e12
 
-* expected count at 10 pF for this corner's capacitor spread
+* sensed capacitance, and the expected counts for this corner's capacitor spread
+.param cpin=10p
 .param capscale={cap_carea/1.5e-15}
 .param count10={160/capscale}
+.param count_pin={count10*(cpin + 0.6p)/10.6p}
 
 * supplies: the analog blocks alone on vdda
 vdda vdda 0 {vdd}
@@ -34,4 +36,4 @@ xen enable enable_in vddd 0 sg13g2_buf_1
 xlogic vddd 0 clk rst_n enable trip wake ref_on run rst_req valid tamper probe
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 allodet_control_cosim
 xanalog vdda 0 clk run rst_req ref_on wake pad trip allodet_analog
-xpin pad vdda 0 allodet_pin cpin=10p
+xpin pad vdda 0 allodet_pin cpin={cpin}

@@ -6,13 +6,23 @@ Allodet transfer step: the transfer network on the phase generator's timing, int
 
 vsupply vdd 0 {vdd}
 
-* Ideal phases stand in for the phase generator, whose 94 transistors make the transfer bench's run
-* thirty times as long as this one. Their edges follow its outputs there at tt, 1.2 V and 27 C.
-vphi1 phi1 0 pulse(0 {vdd} 804.6n 0.15n 0.15n 120.8n 250n)
-vphi1_b phi1_b 0 pulse({vdd} 0 804.5n 0.2n 0.2n 120.8n 250n)
-vphi2 phi2 0 pulse(0 {vdd} 1929.6n 0.15n 0.15n 120.9n 250n)
-vphi2_b phi2_b 0 pulse({vdd} 0 1929.5n 0.2n 0.2n 120.9n 250n)
-vrst rst 0 pwl(0 {vdd} 1800.4n {vdd} 1800.6n 0)
+* Kit buffers drive the switches on the phase generator's timing at tt, 1.2 V and 27 C, because the
+* phase generator would make each of the thirty samples several times as long.
+vphi1 phi1_source 0 pulse(0 {vdd} 804.6n 0.15n 0.15n 120.8n 250n)
+vphi1_b phi1_b_source 0 pulse({vdd} 0 804.5n 0.2n 0.2n 120.8n 250n)
+vphi2 phi2_source 0 pulse(0 {vdd} 1929.6n 0.15n 0.15n 120.9n 250n)
+vphi2_b phi2_b_source 0 pulse({vdd} 0 1929.5n 0.2n 0.2n 120.9n 250n)
+vrst rst_source 0 pwl(0 {vdd} 1800.4n {vdd} 1800.6n 0)
+rphi1 phi1_source phi1_in 1k
+rphi1_b phi1_b_source phi1_b_in 1k
+rphi2 phi2_source phi2_in 1k
+rphi2_b phi2_b_source phi2_b_in 1k
+rrst rst_source rst_in 1k
+xphi1 phi1 phi1_in vdd 0 sg13g2_buf_4
+xphi1_b phi1_b phi1_b_in vdd 0 sg13g2_buf_4
+xphi2 phi2 phi2_in vdd 0 sg13g2_buf_4
+xphi2_b phi2_b phi2_b_in vdd 0 sg13g2_buf_4
+xrst rst rst_in vdd 0 sg13g2_buf_4
 
 * latch and rst_req drive nothing here, and only mark the decisions and the start for the measurement
 vlatch latch 0 pulse(0 {vdd} 929.6n 0.15n 0.15n 120.9n 250n)

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand arithmetic only. Each finding below has the
 case that fails, its severity, the fix taken into the design, and the test or run that covers it. A second
-reading of the plan added the case S1. Where the covering part is not built yet, the row says so and the
+reading of the plan added the case S1. The first circuit was then reviewed as netlists, benches and CI
+logs, with one conversion profiled, which gave the cases F1 to F5, and the next pieces of work were read
+against the specification, which gave V1 to V5. Where the covering part is not built yet, the row says so and the
 item stands in ``signoff/pending``.
 
 .. list-table::
@@ -40,8 +42,9 @@ item stands in ``signoff/pending``.
      - The main stack's time constant is 8.9 us at ss, 0 C, 1.08 V (budget 15 us), the boost is held for
        64 cycles, and the step at the boost's release is 0.40 mV sigma (100 fixed-seed operating points
        in plain ngspice outside CI, schematic).
-     - ``reference`` bench (row ``startup``) at every corner and ``wake`` bench (row ``wake``) at ss. The
-       runs on fixed mismatch seeds are not built yet.
+     - ``reference`` bench (row ``startup``) at every corner, ``wake`` bench (row ``wake``) at ss, the
+       ``yield`` bench's rows ``reference_ratio`` and ``release_step`` on 30 fixed seeds, and ``make
+       wake-mismatch`` (the wake bench at ss on three fixed seeds, recorded in the datasheet).
    * - R4
      - The input pair's channel charge kicks a 2 pF reference by 3.1 mV against 0.6 mV on the pin, and the
        difference drifts by 0.7 count between 1.2 V, 27 C and 1.32 V, 70 C.
@@ -80,8 +83,8 @@ item stands in ``signoff/pending``.
        barely moves.
      - minor
      - Injection is a fixed count offset, with a drift budget of 0.2 count.
-     - ``false_alarm`` bench. The transfer block bench at the supply and temperature extremes is not built
-       yet.
+     - ``false_alarm`` bench, and the ``transfer`` bench's row ``transfer_drift`` at the supply and
+       temperature extremes of every corner.
    * - X1
      - The yield row was read as running at ss and ff.
      - not a fault
@@ -94,3 +97,66 @@ item stands in ``signoff/pending``.
      - Both figures are absolute differences.
      - ``allodet.measure.shift`` and its test with unequal counts in both orders. The model-agreement
        figure waits for the model.
+   * - F1, V1
+     - A whole-circuit conversion took about 17 core-minutes, and CI 225 core-minutes. With the extracted
+       core, the mismatch runs, the model and the remaining faults it would pass 139 minutes on a
+       two-core machine, against CI's 120.
+     - serious
+     - ``xtrtol=7`` for every run, and a phase generator with fewer devices whose clock stops while no
+       conversion is pending. The block mismatch runs share one ``yield`` bench of 30 samples.
+     - ``.ci/run`` prints the wall time and the core-minutes of every process it started, and the README
+       records them for the final CI run.
+   * - F2
+     - A planted fault in the schematic of a drawn cell changes nothing that is simulated, because every
+       bench then simulates the extraction.
+     - serious
+     - The comparator fault patches the layout script. The second circuit fault is in the phase generator,
+       which stays schematic.
+     - The faults ``comparator_latch_open`` (row ``resolve``) and ``phases_short_delay`` (row
+       ``non_overlap``) in ``signoff/allodet.toml``.
+   * - F3
+     - Every femtofarad of extracted wiring on the Cp1 node lowers the count by about 3, so a drawn node
+       4 fF heavier than the estimate puts the count near 148.
+     - serious
+     - The layout keeps Cp1's top metal 1.4 um inside the MIM, and Cp1 was shrunk to 5.55 um, so that the
+       MIM and its wiring equal the schematic's.
+     - Row ``count_typical`` on the extracted core, and row ``step`` of ``signoff/core.toml``.
+   * - F4
+     - The reference stack's current rises to 7.3 uA at ff, 70 C, 1.32 V, so a conversion there takes five
+       times the energy at tt.
+     - minor
+     - None, because the specification judges energy at tt. The datasheet gives the energy at every corner.
+     - ``conversion`` bench at every corner.
+   * - F5
+     - The single-conversion deck with a 20 pF pin stopped with 'timestep too small' in the pad's ESD
+       diode when d_cosim forced trtol to 1.
+     - serious
+     - The whole-circuit decks run with ``xtrtol=7``, with which the 20 pF conversion completes.
+     - ``make pin20``, the whole circuit at 20 pF at each corner, recorded in the datasheet.
+   * - V2
+     - In the core configuration every listed cell of a bench needs a layout, and the comparator and
+       transfer benches hold the reference and the phase generator, which stay schematic.
+     - serious
+     - Those decks include the two schematic blocks themselves as bench circuitry, and the core
+       configuration lists only the drawn cells.
+     - ``signoff/core.toml``, rows ``resolve`` and ``step``.
+   * - V3
+     - An open pin keeps only the pad's capacitance, about 10 counts with TAMPER low, so a logic bench
+       that expects an overflow there fails on correct RTL.
+     - minor
+     - The expected results are an open pin near 10 counts, a pin shorted to ground at 511 with TAMPER,
+       and a pin shorted to the supply tripping at once.
+     - The logic bench, not built yet (``signoff/pending``).
+   * - V4
+     - With the core drawn, the noise figure and the yield's block runs come from the extraction, while the
+       specification names them on the schematic.
+     - minor
+     - They are labelled extracted, and their schematic values are recorded from ``signoff sim
+       --schematic``.
+     - The datasheet's figures table.
+   * - V5
+     - The wake figure ended at the start of the first conversion's reset, and counting starts four cycles
+       later.
+     - minor
+     - The figure ends at the fall of ``rst`` that starts the first transfer.
+     - ``wake`` bench (``allodet.measure.released`` and its test).

@@ -89,3 +89,56 @@ points of single devices). Each reset switch is now a stack of two 0.3 um by 0.1
 65 pA and has 6.5 kohm at ss (the same kind of runs), so the pin's reset time constant is 70 ns. The shift
 at ff is now 0 counts at all four extremes, with interpolated crossings within 1 count of each other
 (``false_alarm`` bench, schematic).
+
+Non-overlap gap short at ff, 0 C, 1.32 V
+----------------------------------------
+
+The first phase generator, with two 2.5 um long delay inverters on each side of its non-overlap loop, gave
+a gap of 2.96 ns between latch and phi1 at ff, 0 C, 1.32 V against at least 3 ns (``transfer`` bench,
+schematic, the first run of that bench at all twelve extremes). The corner runs at 70 C had hidden it. The
+phase generator was rebuilt (see below), and its single delay inverter on each side was first drawn 5 um
+long, which gave only 2.16 ns at ff, 70 C, 1.32 V, because one inverter driving one gate input is faster
+than two in a chain. At 8 um the gap is 3.51 ns at ff, 0 C, 1.32 V, 4.14 ns at ff, 70 C and 6.2 to 7.0 ns
+at ss (plain ngspice runs of the phase generator into the transfer network and comparator, schematic).
+
+Phase generator clocked while idle
+----------------------------------
+
+A whole-circuit run spent about 170 time points on every clock cycle before and during WAKE, against 195
+to 227 while counting, although the phases were gated off (a 30 us run of the single-conversion deck at
+tt with ``rusage``, schematic). The local clock, its latches and the non-overlap loop toggled on every
+edge. The phase generator now stops its local clock while neither ``run`` nor ``rst_req`` is pending and
+both sampled requests are low. The same 30 us run with the phase generator's clock held off until WAKE
+ended took 61.6 s against 80.5 s.
+
+Stray phases from undecided latches
+-----------------------------------
+
+At ff the operating point left the phase generator's latches undecided, and the first transfer bench
+measured a phi1 pulse before any request and a gap of 503 ns. The measurement now starts at the first rise
+of ``rst_req``. The whole-circuit benches hold ``rst_n`` low for 0.5 us and enable the detector at 1.1 us,
+so the phases have settled before any conversion.
+
+Time step too small in the pad's ESD diode
+------------------------------------------
+
+With the trapezoidal method and ``rshunt``, the transfer bench stopped at tt, 1.2 V, 27 C with 'timestep
+too small' in the pad's upper ESD diode, and without ``rshunt`` the operating point failed on that diode at
+ss, 0 C, 1.32 V. The block decks (``transfer`` and the yield decks) use gear with ``rshunt=1e12``.
+
+Cp1 coupled to Cp2 in the layout
+--------------------------------
+
+The first drawing of the transfer network put 4.07 fF of wiring and coupling on the Cp1 node, 1.84 fF of
+it from the sidewall of Cp1's top metal to the Cp2 plates around it (``signoff extract``). That is about
+6 counts off centre. The top metal of Cp1 is now drawn 1.4 um inside the MIM, which leaves 2.82 fF, and
+Cp1 was shrunk from 5.6 um to 5.55 um square so that the MIM and its wiring stay at the schematic's 48 fF
+and 2 fF.
+
+Contacts on narrow devices
+--------------------------
+
+For 0.3 um and 0.5 um wide devices with short gates, the kit's Magic generator placed source and drain vias
+and gate contacts closer than the Metal1, Metal2 and Via1 spacing rules allow (KLayout DRC of both core
+cells). The layout scripts turn those vias off where a terminal needs no Metal2 and move the gate contact
+out with ``gate_to_polycont 0.35``.

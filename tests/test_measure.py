@@ -127,6 +127,16 @@ def test_decisions_follow_transfers(tmp_path):
     assert measure.crossing(found) == pytest.approx(20.0, abs=1e-6)
 
 
+def test_release_ends_each_reset(tmp_path):
+    path = conversion_table(tmp_path / "table.txt", [163, 170], [0, 0])
+    table = measure.read_table(path, ["rst_req", "valid", "tamper", "rst", *[f"count{bit}" for bit in range(9)]])
+    found = measure.conversions(table, 1.2)
+    # rst falls exactly four cycles after rst_req rises
+    for one in found:
+        assert measure.released(table, one, 1.2) == pytest.approx(one.start + 4 * 250e-9, abs=5e-9)
+    assert measure.released(table, found[1], 1.2) > found[0].end
+
+
 # missing and garbled tables
 
 def test_missing_table_fails(tmp_path):
