@@ -142,3 +142,17 @@ For 0.3 um and 0.5 um wide devices with short gates, the kit's Magic generator p
 and gate contacts closer than the Metal1, Metal2 and Via1 spacing rules allow (KLayout DRC of both core
 cells). The layout scripts turn those vias off where a terminal needs no Metal2 and move the gate contact
 out with ``gate_to_polycont 0.35``.
+
+Step drift at ff, 70 C
+----------------------
+
+The transfer bench's effective step at ff, 1.32 V, 70 C is 0.8% larger than at 1.2 V, 27 C, a drift of 1.41
+counts on the extracted core (1.61 on the schematic) against the project's own budget of 0.2. Taking one
+device group at a time to 0 C in copies of that run recovered 0.60 count for S2, 0.37 for S3's NMOS, 0.26
+for the reset stacks and 0.23 for S1, and all of them together left 0.09. A leak's mean does not move the
+fitted step, but its change with the pin voltage does: the off currents of S2 in phi1 (0.85 to 1.27 nA) and
+S1 in phi2 (0.78 to 0.95 nA) and of the reset stacks act as a conductance of about 1.4 nS on the pin and
+Cp2, where 0.19 nS would meet the budget. S3's part is not leakage, since driving its gate below ground
+removed only 0.04 count. The first attempt, S1 and S2 stacked as two series devices and the reset stacks
+made three deep, gave 0.80 counts in a scratch copy of the extracted netlist and was not adopted. The row
+stands in ``signoff/pending`` with these figures.
