@@ -29,12 +29,14 @@ xpb out b mid vdd sg13_lv_pmos w={wp} l=0.13u
 .ends
 
 * static latch, transparent while g is high, output inverted
-* the keeper is long and narrow so that the transmission gate overrides it
+* the feedback is switched off while the latch is transparent, so writes never fight it
 .subckt allodet_phases_latch d qb g gb vdd vss wn=0.3u wp=0.6u
 xtn d g x vss sg13_lv_nmos w=0.3u l=0.13u
 xtp d gb x vdd sg13_lv_pmos w=0.3u l=0.13u
 xfwd x qb vdd vss allodet_phases_inv wn={wn} wp={wp}
-xkeep qb x vdd vss allodet_phases_inv wn=0.15u wp=0.15u l=0.5u
+xback qb q vdd vss allodet_phases_inv
+xfn q gb x vss sg13_lv_nmos w=0.15u l=0.13u
+xfp q g x vdd sg13_lv_pmos w=0.15u l=0.13u
 .ends
 
 .subckt allodet_phases vdd vss clk run rst_req phi1 phi1_b phi2 phi2_b latch latch_b rst

@@ -111,6 +111,19 @@ edge. The phase generator now stops its local clock while neither ``run`` nor ``
 both sampled requests are low. The same 30 us run with the phase generator's clock held off until WAKE
 ended took 61.6 s against 80.5 s.
 
+Latch writes lost under mismatch
+--------------------------------
+
+To save devices the rebuilt phase generator first used latches with an always-on keeper inverter, 0.15 um
+wide and 0.5 um long, in place of a switched feedback path. Two of three fixed-seed mismatch runs of the
+wake bench at ss never ended a conversion (``make wake-mismatch``, extracted core): ``rst`` stayed high.
+In the last latch of the ``run`` chain the transmission gate raised the storage node only to 0.49 V
+against the keeper (plain ngspice run of the phase generator with the kit's mismatch models at ss, 0 C,
+1.08 V), and the 0.5 um keeper was stronger than its size suggests, because the kit's halo implants lower
+the threshold of longer channels. The latches are back to a feedback path that is switched off while the
+latch is transparent, so a write never fights it, and the same runs on four seeds all convert. The
+phase generator therefore has 96 transistors, against 94 before the rebuild.
+
 Stray phases from undecided latches
 -----------------------------------
 
