@@ -122,7 +122,7 @@ against the keeper (plain ngspice run of the phase generator with the kit's mism
 1.08 V), and the 0.5 um keeper was stronger than its size suggests, because the kit's halo implants lower
 the threshold of longer channels. The latches are back to a feedback path that is switched off while the
 latch is transparent, so a write never fights it, and the same runs on four seeds all convert. The
-phase generator therefore has 96 transistors, against 94 before the rebuild.
+phase generator therefore has 98 transistors, against 94 before the rebuild.
 
 Stray phases from undecided latches
 -----------------------------------
