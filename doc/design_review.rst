@@ -131,7 +131,10 @@ item stands in ``signoff/pending``.
      - The single-conversion deck with a 20 pF pin stopped with 'timestep too small' in the pad's ESD
        diode when d_cosim forced trtol to 1.
      - serious
-     - The whole-circuit decks run with ``xtrtol=7``, with which the 20 pF conversion completes.
+     - The whole-circuit decks run with ``xtrtol=7``, with which the 20 pF conversion completes at every
+       corner. The cause was not isolated by a run. The transfer block bench met the same stop with the
+       trapezoidal method at tt and uses gear, which the whole-circuit decks do not, because it is 1.6 to
+       2.2 times as slow there.
      - ``make pin20``, the whole circuit at 20 pF at each corner, recorded in the datasheet.
    * - V2
      - In the core configuration every listed cell of a bench needs a layout, and the comparator and

@@ -21,84 +21,123 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
 
 | block | file | contents |
 | --- | --- | --- |
-| transfer network | `blocks/allodet_transfer.sp` | S1, Cp1, S2, Cp2, S3, stacked reset switches on the pin and on Cp2 |
-| comparator | `blocks/allodet_comparator.sp` | double-tail latch, NMOS input pair, NAND output latch cleared by `rst` |
+| transfer network | `blocks/allodet_transfer.sp`, `layout/allodet_transfer.tcl` | S1, Cp1, S2, Cp2, S3, stacked reset switches on the pin and on Cp2; drawn |
+| comparator | `blocks/allodet_comparator.sp`, `layout/allodet_comparator.tcl` | double-tail latch, NMOS input pair, NAND output latch cleared by `rst`; drawn |
 | reference | `blocks/allodet_reference.sp` | four diode-connected PMOS with bodies at their sources, 5.8 pF filter, switched boost stack |
-| phase generator | `blocks/allodet_phases.sp` | requests sampled on both clock edges, non-overlap, switch drivers |
+| phase generator | `blocks/allodet_phases.sp` | requests sampled on both clock edges, local clock stopped while idle, non-overlap, switch drivers |
 | wiring | `blocks/allodet_analog.sp` | the four blocks and the estimated wiring between them |
 | control | `rtl/allodet_control.sv` | OFF, WAKE (64 cycles), RESET (4 cycles), COUNT; count, valid, tamper |
 
+The transfer network and the comparator are drawn by Magic scripts from the kit's device generators, and
+every bench of both configurations simulates their extracted netlists (capacitance only). The reference and
+the phase generator are schematics with estimated wire loads.
+
+| cell | size | area | extracted wiring |
+| --- | --- | --- | --- |
+| allodet_transfer | 41.92 um by 34.92 um | 1463.8 um2 | 42.87 fF |
+| allodet_comparator | 7.50 um by 22.25 um | 166.9 um2 | 39.08 fF |
+
 ## Results
 
-Every figure comes from the schematic: the four analog blocks as transistors with estimated wire loads,
-the control logic in Icarus through d_cosim, and the kit's standard-cell buffers between them. None comes
-from an extracted layout or from the model, because neither is built yet. They were made by the final CI run of
-`signoff run signoff/allodet.toml` on 2026-12-23 (verdict SIGNOFF OPEN, every built row met), and the same
-values came from `signoff sim` runs of each bench at each corner. Figures in parentheses were printed by
-the same runs at a corner that the row does not judge. resolve is the slower of the two signs.
+The figures were made by the final CI run (`.ci/run` in a fresh clone on 2026-12-23, `signoff run` on
+`signoff/core.toml` and `signoff/allodet.toml`). Each comes from the whole circuit or a block bench with the
+transfer network and the comparator extracted and the reference and the phase generator as schematics
+(signoff labels such a mixed run "on the schematic"), the control logic in Icarus through d_cosim, and kit
+standard cells between them. None comes from the model, which is not built yet. Figures in parentheses
+were printed by the same runs at a corner that the row does not judge. resolve is the slower of the two
+signs, and false_alarm, transfer_drift and non_overlap are the worst of the four supply and temperature
+extremes at each corner.
 
 | row | figure | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- |
-| count_typical | conversion.count_10pf | 150 to 170 counts, tt | 160 | (147) | (175) |
+| count_typical | conversion.count_10pf | 150 to 170 counts, tt | 160 | (147) | (174) |
 | function | conversion.flags_probe | at least 1 | 1 | 1 | 1 |
-| probe | conversion.probe_counts | at least 10 counts | 15 | 14 | 16 |
-| false_alarm | false_alarm.max_shift_counts | at most 3 counts | 0 | 0 | 0 |
-| energy | conversion.energy_pj | at most 200 pJ, tt | 109.2 | (56.7) | (559) |
-| wake | wake.wake_us | at most 20 us, ss | | 16.65 | |
-| sensitivity (stretch) | conversion.sensitivity_per_pf | at least 14.5 counts/pF, tt | 15.34 | (14.02) | (16.85) |
-| resolve | comparator.resolve_ns | at most 125 ns | 4.05 | 5.46 | 3.83 |
-| noise | noise.input_noise_mv | at most 0.5 mV rms | 0.228 | 0.207 | 0.259 |
+| probe | conversion.probe_counts | at least 10 counts | 15 | 14 | 17 |
+| false_alarm | false_alarm.max_shift_counts | at most 3 counts | 1 | 0 | 1 |
+| energy | conversion.energy_pj | at most 200 pJ, tt | 124.0 | (66.7) | (586) |
+| wake | wake.wake_us | at most 20 us, ss | | 17.9 | |
+| sensitivity (stretch) | conversion.sensitivity_per_pf | at least 14.5 counts/pF, tt | 15.29 | (14.00) | (16.75) |
+| resolve | comparator.resolve_ns | at most 125 ns | 4.60 | 6.24 | 4.29 |
+| noise | noise.input_noise_mv | at most 0.5 mV rms | 0.213 | 0.189 | 0.242 |
 | startup | reference.settle_us | at most 20 us | 0.384 | 9.07 | 0.053 |
 | repeat (project) | conversion.repeat_counts | at most 1 count | 0 | 0 | 0 |
+| transfer_drift (project) | transfer.drift_counts | at most 0.2 counts | 0.133 | 0.060 | 1.41, unmet |
+| non_overlap (project) | transfer.gap_ns | 3 to 15 ns | 3.86 | 4.27 | 3.54 |
+| resolve (core) | comparator.resolve_ns, `core.toml` | at most 125 ns | met | 6.26 worst | met |
+| step (core) | transfer.step_counts, `core.toml` | 155 to 170 counts, tt | 158.5 | | |
 
-false_alarm is the worst of the four supply and temperature extremes at each corner. The noise figure is an
-estimate from `.noise` of the first stage at its integration point, because ngspice has no periodic noise
-analysis. The energy at ff is dominated by the reference stack, whose subthreshold current rises to 7.3 uA
-at 1.32 V and 70 C. The rows yield, model_agreement, logic_bench, logic_reset, setup_slack, hold_slack and
-route wait for the model, the logic bench and the flow script, and stand in `signoff/pending`.
+The yield bench runs 30 fixed-seed mismatch samples at tt and holds their block figures to rows of the
+project's own, all met:
+
+| row | figure | statistic | limit | value |
+| --- | --- | --- | --- | --- |
+| offset | yield.offset_mv | sigma | at most 5 mV | 3.86 mV |
+| reference_ratio | yield.ratio_error_mv | sigma | at most 3 mV | 0.351 mV |
+| release_step | yield.release_step_mv | mean and 3 sigma | -4 to 4 mV | -1.29 to 1.28 mV |
+| step_spread | yield.step_counts | sigma | at most 0.3 counts | 0.230 counts |
+
+The wake figure ends at the first transfer of the first valid conversion, the end of its reset. The noise
+figure is an estimate from `.noise` of the first stage at its integration point, because ngspice has no
+periodic noise analysis, and it comes from the extracted comparator, although the specification names it
+on the schematic. The energy at ff is dominated by the reference stack, whose subthreshold current rises
+to 7.3 uA at 1.32 V and 70 C. transfer_drift misses at ff, where the off leakage of the transfer switches
+makes the step 0.8% larger at 70 C (doc/failures.rst), and it stands in `signoff/pending` with its best
+figure. The locked rows yield, model_agreement, logic_bench, logic_reset, setup_slack, hold_slack and route
+wait for the model, the logic bench and the flow script, and stand in `signoff/pending`.
 
 ![Conversion at tt](doc/figures/conversion_tt.png)
 
 The plot shows pin minus vref at each comparator decision of the 10 pF and 11 pF conversions of the
-conversion bench at tt (schematic), drawn by `doc/figures/plot_conversion.py`.
+conversion bench at tt (schematic, an earlier run before the core was drawn), drawn by
+`doc/figures/plot_conversion.py`.
 
 ## Use
 
 The project needs these tools, which it finds on the machine and does not install: `signoff` (the
-sign-off command), ngspice 45 with XSPICE and d_cosim for Icarus, Icarus Verilog, Yosys, GNU make and the
-IHP SG13G2 PDK under `$PDK_ROOT`. Python packages (numpy, pytest) are installed by the Makefile.
+sign-off command), ngspice 45 with XSPICE and d_cosim for Icarus, Icarus Verilog, Magic, Yosys, GNU make
+and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages (numpy, pytest) are installed by the Makefile.
 
 ```
-make sim     # one conversion at typical: prints its count and TAMPER
-make test    # what CI runs: the measurement tests and signoff run signoff/allodet.toml
+make layout        # the two core cells in build/layout
+make sim           # one conversion at typical: prints its count and TAMPER
+make test          # what CI runs: the measurement tests, signoff run on signoff/core.toml and signoff/allodet.toml
+make pin20         # the whole circuit with a 20 pF pin at each corner
+make wake-mismatch # the wake bench at ss on three fixed mismatch seeds
+make crossings     # the transfer bench at the crossings of the supply, temperature and passive ranges
+make reltol        # the conversion bench at tt with reltol tightened tenfold, in a copy under build/
 ```
 
-`make test` ends with the verdict of `signoff run`. Only SIGNOFF PASS is signed off. While items stand in
-`signoff/pending`, the verdict is SIGNOFF OPEN, and the design is not released.
-
-`make reltol` runs the conversion bench at tt once more with reltol tightened tenfold, in a copy of the
-project under `build/`.
+`make test` ends with the verdicts of `signoff run`. Only SIGNOFF PASS is signed off. While items stand in
+`signoff/pending`, the verdict is SIGNOFF OPEN, and the design is not released. `signoff/core.toml` (kind
+analog: DRC, LVS, extraction, resolve on the comparator and the effective step on the transfer network)
+gave SIGNOFF PASS in the final CI run, and `signoff/allodet.toml` SIGNOFF OPEN.
 
 ## Simulation time
 
-One whole-circuit run at ss (wake and three conversions, about 148 us of simulated time) took 988 s of
-wall time in a CI run of 2026-12-23, with eight runs side by side on eight cores. In the same run the conversion
-runs at tt and ff took 1071 s and 1135 s, each false-alarm point (two runs of a wake and one conversion)
-722 to 887 s, and the wake run 665 s. The comparator, noise and reference benches take under 30 s each.
+The final CI run took 1552 s of wall time on eight cores and 164.8 core-minutes, the processor time of
+every process below `make test`, against an aim of 150. For the first 16 minutes of it a `make
+wake-mismatch` run (three whole-circuit runs) shared the machine, so the wall time is a little long. The
+conversion runs took 821 s at tt, 794 s at ss and 905 s at ff, each false-alarm point (two whole-circuit
+runs) 465 to 612 s, the wake run 373 s and each transfer-bench point 70 s; a yield sample takes about 13 s
+and the comparator, noise and reference benches about 20 s each. The 24 whole-circuit runs of the
+false-alarm bench are about two thirds of the core-minutes.
 
-The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 1891 s, 32 minutes, on eight cores,
-against an aim of 30 (1963 s and 2064 s in two earlier full runs, the first of these the run whose bench
-times are given above). The longest bench is the conversion at ff, at 1135 s.
-The run is bound by the 19 whole-circuit runs, about 225 core-minutes in all, and the plan to bring it
-under 30 minutes is to cut the time per step: the phase generator holds 94 of the whole circuit's 194
-transistors, and its six static latches can be made smaller, because every device is evaluated at every
-time point.
+Every run sets `xtrtol=7` (`[spice] init`), because the d_cosim bridges would otherwise lower trtol to 1 for
+the whole circuit. The conversion bench at tt took 874 s with trtol 1 and 532 s with `xtrtol=7` side by
+side on the schematic, with the same counts (160, 160, 175), slope 15.335 against 15.336 counts per pF and
+energy 109.41 against 109.25 pJ. A profile of 30 us of the single-conversion deck at tt (`rusage all`)
+spent 91% of its time in device evaluation, 4.7 Newton iterations per time point, and about 170 time
+points per clock cycle while idle against 195 to 227 while counting, nearly all within 15 ns of a clock
+edge. The phase generator therefore stops its local clock while no conversion is pending; the same 30 us
+took 61.6 s with the phase generator's clock held off until the end of WAKE, against 80.5 s. A 25 ns
+maximum step saved 5%, and the bridges' delays made no difference. The whole-circuit run is still about
+three quarters of the first circuit's time in CI, not half, and the next lever is the number of time
+points at each clock edge.
 
-The decks use the trapezoidal method with `reltol=1e-4`, because at `reltol=1e-3` the solver's node
-tolerance of about 1 mV is the size of the comparator's input near the trip.
-`make reltol` ran the conversion bench at tt once with `reltol=1e-5` on 2026-12-23: the counts were the
-same (160, 160 and 175), the interpolated slope 15.338 against 15.336 counts per pF and the energy
-109.19 against 109.25 pJ. It took 2076 s. `make sim` took 389 s and printed a count of 160 with TAMPER low.
+The whole circuit with a 20 pF pin converted at every corner (`make pin20`, see the datasheet), with the
+final time-step settings. `make reltol` ran the conversion bench at tt with `reltol=1e-5` on the first
+circuit (schematic) on 2026-12-23: the counts were the same (160, 160 and 175), the slope 15.338 against
+15.336 counts per pF and the energy 109.19 against 109.25 pJ.
 
 ## Documents
 
@@ -108,3 +147,4 @@ same (160, 160 and 175), the interpolated slope 15.338 against 15.336 counts per
 | `doc/design_review.rst` | faults found in the plan, their fixes and the tests that cover them |
 | `doc/failures.rst` | design failures met, with cause and fix |
 | `signoff/pending` | rows and parts of the specification that are not met or not built yet |
+| `layout/` | Magic scripts of the two drawn cells |
