@@ -193,3 +193,32 @@ Large pin capacitance
 of every other run (trapezoidal, ``reltol=1e-4``, ``xtrtol=7``). On 2026-12-23, with the extracted core,
 it converted at every corner, to 308 counts at tt, 284 at ss and 337 at ff, against about 311 expected
 at tt from the 10 pF count. The three runs took 7 minutes side by side.
+
+Schematic values
+----------------
+
+The specification names the noise figure and the yield's block runs on the schematic, while every bench
+simulates the extracted core. ``signoff sim --schematic`` of the ``noise`` and ``yield`` benches on
+2026-12-23 gave these schematic values, beside the extracted ones of the final CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - input_noise_mv, tt / ss / ff
+     - 0.244 / 0.216 / 0.271
+     - 0.213 / 0.189 / 0.242
+   * - offset_mv, sigma of 30 samples
+     - 3.87
+     - 3.86
+   * - ratio_error_mv, sigma
+     - 0.351
+     - 0.351
+   * - release_step_mv, mean and 3 sigma
+     - -1.29 to 1.28
+     - -1.29 to 1.28
+   * - step_counts, sigma
+     - 0.249
+     - 0.230
