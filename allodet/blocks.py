@@ -1,13 +1,9 @@
 """Figures of the block benches: the transfer network's effective step and the non-overlap of the phases.
 
-Run from the project root after the transfer deck, as 'python3 -m allodet.blocks transfer'; the deck's
-tables are in $SIGNOFF_DIR and the supply is $SIGNOFF_VDD.
+allodet.post prints them after the transfer deck.
 """
 
 import math
-import os
-import sys
-from pathlib import Path
 
 import numpy
 
@@ -160,22 +156,3 @@ def transfer_figures(corner_path, nominal_path, vdd):
         "gap_ns": everything.min() * 1e9,
         "gap_widest_ns": everything.max() * 1e9,
     }
-
-
-def main(argv):
-    if len(argv) != 2 or argv[1] != "transfer":
-        print("usage: python3 -m allodet.blocks transfer", file=sys.stderr)
-        return 2
-    try:
-        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-        figures = transfer_figures(folder / "transfer_corner.txt", folder / "transfer_nominal.txt", vdd)
-    except (KeyError, ValueError, TableError) as error:
-        print(f"error: {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from allodet import measure
+from allodet import blocks, measure
 
 # columns as the decks name them, by the names that measure uses
 COLUMNS = {name: name for name in ["enable", "rst_req", "valid", "tamper", "charge", *[f"count{bit}" for bit in range(9)]]}
@@ -67,7 +67,11 @@ def wake(folder, vdd):
     return figures
 
 
-BENCHES = {"single": single, "conversion": conversion, "wake": wake}
+def transfer(folder, vdd):
+    return blocks.transfer_figures(Path(folder) / "transfer_corner.txt", Path(folder) / "transfer_nominal.txt", vdd)
+
+
+BENCHES = {"single": single, "conversion": conversion, "wake": wake, "transfer": transfer}
 
 
 def main(argv):

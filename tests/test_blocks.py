@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from allodet import blocks, mismatch
+from allodet import blocks, mismatch, post
 from allodet.measure import TableError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -177,7 +177,7 @@ def test_bad_table_fails(name):
 def test_post_prints_nothing_without_tables(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert blocks.main(["blocks", "transfer"]) == 1
+    assert post.main(["post", "transfer"]) == 1
     assert capsys.readouterr().out == ""
 
 
@@ -186,7 +186,7 @@ def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "transfer_fast.txt", tmp_path / "transfer_nominal.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert blocks.main(["blocks", "transfer"]) == 0
+    assert post.main(["post", "transfer"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["gap_ns"]) == pytest.approx(3.2, abs=1e-3)
     assert float(printed["drift_counts"]) == pytest.approx(counts_of(1 - 1 / 230) - counts_of(1 - 1 / 220), abs=0.01)
