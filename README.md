@@ -114,13 +114,13 @@ gave SIGNOFF PASS in the final CI run, and `signoff/allodet.toml` SIGNOFF OPEN.
 
 ## Simulation time
 
-The final CI run took 1552 s of wall time on eight cores and 164.8 core-minutes, the processor time of
-every process below `make test`, against an aim of 150. For the first 16 minutes of it a `make
-wake-mismatch` run (three whole-circuit runs) shared the machine, so the wall time is a little long. The
-conversion runs took 821 s at tt, 794 s at ss and 905 s at ff, each false-alarm point (two whole-circuit
-runs) 465 to 612 s, the wake run 373 s and each transfer-bench point 70 s; a yield sample takes about 13 s
-and the comparator, noise and reference benches about 20 s each. The 24 whole-circuit runs of the
-false-alarm bench are about two thirds of the core-minutes.
+The final CI run took 1294 s of wall time on eight cores and 151.3 core-minutes, the processor time of
+every process below `make test`, against an aim of 150. The conversion runs took 562 s at tt, 537 s at ss
+and 650 s at ff, each false-alarm point (two whole-circuit runs) 380 to 455 s, the wake run 362 s and each
+transfer-bench point 66 to 71 s; a yield sample takes about 13 s and the comparator, noise and reference
+benches about 20 s each. The 24 whole-circuit runs of the false-alarm bench are about two thirds of the
+core-minutes. An earlier full CI run of the same design, which shared the machine with three other
+whole-circuit runs for its first 16 minutes, took 1552 s and 164.8 core-minutes with the same figures.
 
 Every run sets `xtrtol=7` (`[spice] init`), because the d_cosim bridges would otherwise lower trtol to 1 for
 the whole circuit. The conversion bench at tt took 874 s with trtol 1 and 532 s with `xtrtol=7` side by
@@ -130,9 +130,9 @@ spent 91% of its time in device evaluation, 4.7 Newton iterations per time point
 points per clock cycle while idle against 195 to 227 while counting, nearly all within 15 ns of a clock
 edge. The phase generator therefore stops its local clock while no conversion is pending; the same 30 us
 took 61.6 s with the phase generator's clock held off until the end of WAKE, against 80.5 s. A 25 ns
-maximum step saved 5%, and the bridges' delays made no difference. The whole-circuit run is still about
-three quarters of the first circuit's time in CI, not half, and the next lever is the number of time
-points at each clock edge.
+maximum step saved 5%, and the bridges' delays made no difference. The conversion at tt now takes 562 s
+in CI against 1071 s for the first circuit, and the next lever is the number of time points at each
+clock edge.
 
 The whole circuit with a 20 pF pin converted at every corner (`make pin20`, see the datasheet), with the
 final time-step settings. `make reltol` ran the conversion bench at tt with `reltol=1e-5` on the first
