@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/allodet.toml
 
-.PHONY: all deps rtl layout sim test reltol pin20 wake-mismatch crossings clean
+.PHONY: all deps rtl layout sim test reltol pin20 wake-mismatch crossings sweep supply-offsets energy clean
 
 all: rtl
 
@@ -44,8 +44,8 @@ test: deps rtl layout
 reltol: deps rtl
 	rm -rf build/reltol && mkdir -p build/reltol
 	git ls-files | tar -cf - -T - | tar -xf - -C build/reltol
-	sed -i 's/^\.option method=trap reltol=1e-4$$/.option method=trap reltol=1e-5/' build/reltol/benches/harness.sp
-	grep -q "reltol=1e-5" build/reltol/benches/harness.sp
+	sed -i 's/^\.option method=trap reltol=2e-4 xmu=0.45$$/.option method=trap reltol=2e-5 xmu=0.45/' build/reltol/benches/harness.sp
+	grep -q "reltol=2e-5" build/reltol/benches/harness.sp
 	$(MAKE) -C build/reltol rtl
 	cd build/reltol && signoff sim $(CONFIG) conversion --corner tt
 
@@ -60,6 +60,19 @@ wake-mismatch: deps rtl layout
 
 crossings: deps rtl layout
 	signoff sim benches/crossings.toml transfer -j 2
+
+# records of the real-number model outside ci: count and sensitivity from 5 to 20 pF at each corner, fed
+# by that corner's block decks, and the count over supply on the three-sigma die of the yield samples
+sweep: deps rtl layout
+	signoff sim benches/records.toml sweep -j 3
+
+supply-offsets: deps rtl layout
+	signoff sim $(CONFIG) yield --samples 30 -j 4
+	$(PYTHON) -m allodet.sweep supply build/signoff/allodet.sim.yield
+
+# energy of one 10 pF conversion at tt, split by analog block
+energy: deps rtl layout
+	signoff sim benches/records.toml energy --corner tt
 
 clean:
 	rm -rf build

@@ -4,9 +4,14 @@
 .include pin.sp
 .include control_cosim.sp
 
-* trapezoidal runs 1.6 times as fast as gear; reltol stays at 1e-4, because the node tolerance at 1e-3,
-* about 1 mV, is the size of the comparator's input near the trip
-.option method=trap reltol=1e-4
+* Trapezoidal runs 1.6 times as fast as gear. Side by side with 1e-4 at tt, ss and ff, reltol 2e-4 kept
+* every count and moved the interpolated crossing by under 0.01 count, where 5e-4 moved it by 0.15 count at
+* ff and changed the count at ss. The decks cap the step at 25 ns, because the 5 ns .tran step is otherwise
+* also the largest step and fills the idle stretches with points.
+* xmu=0.45 damps the trapezoidal rule. Each ESD diode's series resistance and junction form an internal
+* node with a time constant near 0.25 ps, on which the undamped rule rings until the step collapses (the
+* 10 pF run at ss stopped at 33 us with 'timestep too small').
+.option method=trap reltol=2e-4 xmu=0.45
 
 * At ss, 0 C and reltol 1e-4 the operating point fails on the pad's ESD diodes, whose reverse current is
 * under 1e-17 A. One picoampere per volt on every node cures it and adds 0.6 pA to the pin, 0.001 count.

@@ -26,15 +26,17 @@ item stands in ``signoff/pending``.
        output latch is cleared by ``rst``, which is high while off and through RESET. The logic ignores
        ``trip`` for the synchroniser latency at the start of COUNT.
      - ``conversion`` bench: two back-to-back 10 pF conversions, project row ``repeat`` (counts within 1)
-       and row ``function`` (TAMPER low on the second). The logic bench that holds ``trip`` high through
-       RESET is not built yet.
+       and row ``function`` (TAMPER low on the second), and the logic bench (row ``logic_bench``), whose
+       model holds ``trip`` high through RESET.
    * - R2
      - With the Cp1 node parasitics, the pad load and the Cp1 to Cp2 coupling the typical count falls to
        150, at the floor of its row, and the stretch slope to 14.45 counts per pF.
      - serious
-     - Every parasitic on the Cp1 node counts as Cp1. Cp1 is drawn at 48 fF so that the count centres at
-       160 with the estimated wire loads.
-     - Row ``count_typical`` at tt in CI. The extracted core and its transfer-only row are not built yet.
+     - Every parasitic on the Cp1 node counts as Cp1, and the model takes the effective Cp1 from the
+       transfer network's measured step. Cp1 is drawn at 5.55 um square so that the count centres at 160
+       on the extracted core.
+     - Row ``count_typical`` at tt on the extracted core, row ``step`` of ``signoff/core.toml``, and the
+       model bench (row ``model_agreement``).
    * - R3
      - At ss, 0 C the reference's time constant is 22 to 45 us, and the boost copy's mismatch leaves up to
        4 mV (1.5 counts) at the first trip, so the first conversion is not valid.
@@ -57,14 +59,16 @@ item stands in ``signoff/pending``.
        between 1.2 V and 1.08 V, which no corner run can see.
      - serious
      - The term is in the false-alarm budget.
-     - A recorded model run over supply with the worst offsets of the yield samples. Not built yet
-       (pending item ``supply_offsets``).
+     - ``make supply-offsets``: the model over supply on the three-sigma die of the 30 yield samples,
+       recorded in the datasheet.
    * - R6
      - The yield ratio had no defined denominator, and the planted Cp1 fault left Cp1 unchanged.
      - serious
-     - The ratio is taken against 160, and the fault repeats the Cp1 unit.
-     - The yield row and its planted fault. Not built yet (pending items ``model`` and
-       ``fault_cp1_double``).
+     - The ratio is taken against 160. Once the transfer network was drawn a schematic Cp1 fault would no
+       longer be simulated (F2), so the circuit fault that moves a model figure is vref taken one device up
+       the reference stack.
+     - The ``yield`` row (the model's count over 160 for each of 30 samples) and the planted fault
+       ``reference_tap_up``, which it catches.
    * - R7
      - The CI plan assumed a minute for a whole-circuit run that may take several times that.
      - serious
@@ -95,8 +99,7 @@ item stands in ``signoff/pending``.
        (extreme minus reference, model minus transistors) of -8 counts would pass.
      - serious
      - Both figures are absolute differences.
-     - ``allodet.measure.shift`` and its test with unequal counts in both orders. The model-agreement
-       figure waits for the model.
+     - ``allodet.measure.shift`` and its test with unequal counts in both orders, used by both benches.
    * - F1, V1
      - A whole-circuit conversion took about 17 core-minutes, and CI 225 core-minutes. With the extracted
        core, the mismatch runs, the model and the remaining faults it would pass 139 minutes on a
@@ -149,7 +152,7 @@ item stands in ``signoff/pending``.
      - minor
      - The expected results are an open pin near 10 counts, a pin shorted to ground at 511 with TAMPER,
        and a pin shorted to the supply tripping at once.
-     - The logic bench, not built yet (``signoff/pending``).
+     - The logic bench (row ``logic_bench``), which checks all three pin faults.
    * - V4
      - With the core drawn, the noise figure and the yield's block runs come from the extraction, while the
        specification names them on the schematic.

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from allodet import blocks, mismatch, post
+from allodet import blocks, mismatch, post, runs
 from allodet.measure import TableError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -195,7 +195,7 @@ def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
 # yield bench
 
 def test_deck_drops_the_copy_of_a_listed_cell():
-    lines = [line.strip() for line in mismatch.deck_lines(CASES / "deck_top.sp", {"allodet_phases"})]
+    lines = [line.strip() for line in runs.deck_lines(CASES / "deck_top.sp", {"allodet_phases"})]
     assert "deck_top" not in lines[0]
     assert ".end" not in lines
     assert ".subckt allodet_pin pad vdd vss" in lines
@@ -204,19 +204,19 @@ def test_deck_drops_the_copy_of_a_listed_cell():
 
 
 def test_deck_keeps_a_cell_that_is_not_listed():
-    text = "\n".join(mismatch.deck_lines(CASES / "deck_top.sp", {"allodet_comparator"}))
+    text = "\n".join(runs.deck_lines(CASES / "deck_top.sp", {"allodet_comparator"}))
     assert ".subckt allodet_phases" in text
 
 
 def test_printed_figures():
     output = "offset_mv = -1.25\nNote: done\nratio_error_mv = 0.5\n"
-    assert mismatch.printed(output, ["offset_mv", "ratio_error_mv"], "deck") == {"offset_mv": -1.25, "ratio_error_mv": 0.5}
+    assert runs.printed(output, ["offset_mv", "ratio_error_mv"], "deck") == {"offset_mv": -1.25, "ratio_error_mv": 0.5}
 
 
 @pytest.mark.parametrize("output", ["", "offset_mv = nan\n", "offset_mv = x\n", "offset = 1\n"])
 def test_missing_figure_fails(output):
     with pytest.raises(TableError):
-        mismatch.printed(output, ["offset_mv"], "deck")
+        runs.printed(output, ["offset_mv"], "deck")
 
 
 def test_cases_are_current(tmp_path, monkeypatch):
@@ -235,7 +235,7 @@ def stub_run(tmp_path, comparator=0.0, ratio=0.0, boost=0.0):
     header = (f".param vdd=1.2 comparator_offset={comparator:g} ratio_offset={ratio:g} boost_offset={boost:g}\n"
               ".temp 27")
     netlist = CASES / "block_stubs.sp"
-    return tmp_path, header, netlist, mismatch.defined(netlist.read_text())
+    return tmp_path, header, netlist, runs.defined(netlist.read_text())
 
 
 @pytest.mark.parametrize("known", [3.1e-3, -7.3e-3])

@@ -1,0 +1,31 @@
+current_design allodet_control
+
+set clk_period 250.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# inputs on clk, including the release of rst_n
+set synchronous [get_ports {rst_n baseline[*] threshold[*]}]
+set_input_delay -max [expr 0.2 * $clk_period] -clock clk $synchronous
+set_input_delay -min 0 -clock clk $synchronous
+
+# enable and trip are asynchronous and meet two-register synchronisers, so they keep only
+# a bound on their wires and no hold check
+set asynchronous [get_ports {enable trip}]
+set_max_delay 10 -ignore_clock_latency -from $asynchronous
+set_false_path -hold -from $asynchronous
+
+# outputs
+set_output_delay -max [expr 0.2 * $clk_period] -clock clk [get_ports {wake ref_on count[*] valid tamper}]
+set_output_delay -min 0 -clock clk [get_ports {wake ref_on count[*] valid tamper}]
+
+# the phase generator samples run and rst_req on the falling edge
+set_output_delay -max [expr 0.2 * $clk_period] -clock clk -clock_fall [get_ports {run rst_req}]
+set_output_delay -min 0 -clock clk -clock_fall [get_ports {run rst_req}]

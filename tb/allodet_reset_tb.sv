@@ -1,0 +1,124 @@
+`timescale 1ns / 1ps
+
+module allodet_reset_tb;
+
+    localparam int SEED         = 20261;
+    localparam int ROUNDS       = 3;
+    localparam int RESET_CYCLES = 3;
+    localparam int RUN_CYCLES   = 700;
+    localparam int OUTPUT_BITS  = 15;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       enable;
+    logic [8:0] baseline;
+    logic [5:0] threshold;
+    logic       trip;
+    logic       wake;
+    logic       ref_on;
+    logic       run;
+    logic       rst_req;
+    logic [8:0] count;
+    logic       valid;
+    logic       tamper;
+
+    logic [OUTPUT_BITS-1:0] outputs;
+    logic [OUTPUT_BITS-1:0] unknown = '0;
+    int                     seed = SEED;
+    int                     found;
+
+    assign outputs = {wake, ref_on, run, rst_req, count, valid, tamper};
+
+    always #125 clk = !clk;
+
+    allodet_control control (
+        .clk,
+        .rst_n,
+        .enable,
+        .baseline,
+        .threshold,
+        .trip,
+        .wake,
+        .ref_on,
+        .run,
+        .rst_req,
+        .count,
+        .valid,
+        .tamper
+    );
+
+    // bit_index counts from tamper, the last of the outputs
+    function automatic string output_name(input int bit_index);
+        case (bit_index)
+            14: return "wake";
+            13: return "ref_on";
+            12: return "run";
+            11: return "rst_req";
+            1: return "valid";
+            0: return "tamper";
+            default: return $sformatf("count[%0d]", bit_index - 2);
+        endcase
+    endfunction
+
+    task automatic sample(input string when);
+        for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++) begin
+            if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1 && !unknown[bit_index]) begin
+                unknown[bit_index] = 1'b1;
+                $display("unknown: %s is %b %s", output_name(bit_index), outputs[bit_index], when);
+            end
+        end
+    endtask
+
+    task automatic inputs_unknown();
+        enable    = 1'bx;
+        baseline  = 'x;
+        threshold = 'x;
+        trip      = 1'bx;
+    endtask
+
+    task automatic inputs_random();
+        enable    = 1'b1;
+        baseline  = 9'($urandom(seed));
+        threshold = 6'($urandom(seed));
+        trip      = 1'($urandom(seed));
+    endtask
+
+    initial begin
+        for (int round = 1; round <= ROUNDS; round++) begin
+
+            // reset with every input unknown
+            inputs_unknown();
+            rst_n = 1'b0;
+            #1;
+            sample($sformatf("as rst_n falls, round %0d", round));
+            repeat (RESET_CYCLES) begin
+                @(negedge clk);
+                sample($sformatf("in reset, round %0d", round));
+            end
+
+            // release with random inputs
+            // round 1 trips often and toggles enable, round 2 trips now and then, round 3 never
+            // trips, so the count overflows
+            inputs_random();
+            rst_n = 1'b1;
+            for (int cycle = 1; cycle <= RUN_CYCLES; cycle++) begin
+                @(negedge clk);
+                sample($sformatf("%0d cycles after release, round %0d", cycle, round));
+                case (round)
+                    1: begin
+                        trip = 1'($urandom(seed));
+                        if ($urandom(seed) % 200 == 0) enable = !enable;
+                    end
+                    2: trip = ($urandom(seed) % 64 == 0);
+                    default: trip = 1'b0;
+                endcase
+            end
+        end
+
+        found = 0;
+        for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++) found += unknown[bit_index];
+        $display("unknown_outputs = %0d", found);
+        $finish;
+    end
+
+endmodule
