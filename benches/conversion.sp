@@ -9,7 +9,7 @@ rprobe probe_tip 0 1g
 .model probe_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e13
 
 * wake, two conversions at 10 pF and one at 11 pF, each allowed 10 % over its expected count
-.tran 5n {1.1u + (68 + 3*8 + 1.1*count10*(2 + 11.6/10.6)) * 250n} 0 25n
+.tran 5n {1.1u + (68 + 3*8 + 1.1*count10*(2 + 11.6/10.6)) * 250n} 0 10n
 
 .control
 save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref trip

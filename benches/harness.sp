@@ -6,11 +6,12 @@
 
 * Trapezoidal runs 1.6 times as fast as gear. Side by side with 1e-4 at tt, ss and ff, reltol 2e-4 kept
 * every count and moved the interpolated crossing by under 0.01 count, where 5e-4 moved it by 0.15 count at
-* ff and changed the count at ss. The decks cap the step at 25 ns, because the 5 ns .tran step is otherwise
-* also the largest step and fills the idle stretches with points.
+* ff and changed the count at ss. The decks cap the step at 10 ns rather than the 5 ns of their .tran step.
 * xmu=0.45 damps the trapezoidal rule. Each ESD diode's series resistance and junction form an internal
-* node with a time constant near 0.25 ps, on which the undamped rule rings until the step collapses (the
-* 10 pF run at ss stopped at 33 us with 'timestep too small').
+* node with a time constant near 0.25 ps, on which the undamped rule rings until the step collapses: with
+* a 25 ns cap the 10 pF run at ss stopped at 33 us with 'timestep too small', and with xmu=0.45 the 20 pF
+* run at ss still stopped at 23.5 us in the upper diode, which a 10 ns cap cured. xmu=0.3 moved the
+* 20 pF count at ss by 3.
 .option method=trap reltol=2e-4 xmu=0.45
 
 * At ss, 0 C and reltol 1e-4 the operating point fails on the pad's ESD diodes, whose reverse current is

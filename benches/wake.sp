@@ -3,7 +3,7 @@ Allodet wake: enable to the first valid conversion
 .include harness.sp
 
 * wake and two conversions, each allowed 10 % over its expected count
-.tran 5n {1.1u + (68 + 2*(8 + 1.1*count10)) * 250n} 0 25n
+.tran 5n {1.1u + (68 + 2*(8 + 1.1*count10)) * 250n} 0 10n
 
 .control
 save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref
