@@ -5,10 +5,8 @@ supply, and each block's charge is integrated over the same window as the energy
 root as 'python3 -m allodet.energy' with the SIGNOFF_ variables set (make energy).
 """
 
-import os
 import re
 import sys
-from pathlib import Path
 
 from allodet import measure, post, runs
 from allodet.measure import TableError
@@ -40,10 +38,8 @@ def split(lines):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    bench = runs.Bench()
+    folder, header, netlist, vdd = bench.folder, bench.header, bench.netlist, bench.vdd
     cells = runs.defined(netlist.read_text())
     lines = split(runs.deck_lines(runs.ROOT / "benches/single.sp", cells))
     lines = [line.replace(runs.COSIM, "./allodet_soc.vvp") for line in lines]

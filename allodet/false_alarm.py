@@ -3,9 +3,7 @@
 Run from the project root as 'python3 -m allodet.false_alarm' with the SIGNOFF_ variables set.
 """
 
-import os
 import sys
-from pathlib import Path
 
 from allodet import measure, runs
 
@@ -14,10 +12,8 @@ NOMINAL_TEMP = 27.0
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    bench = runs.Bench()
+    folder, header, netlist, vdd, temp = bench.folder, bench.header, bench.netlist, bench.vdd, bench.temp
     extreme = runs.conversions(folder, header, netlist, vdd, temp, "extreme")
     nominal = runs.conversions(folder, header, netlist, NOMINAL_VDD, NOMINAL_TEMP, "nominal")
     if not extreme or not nominal:

@@ -6,11 +6,9 @@ seed) and the netlist that signoff gives. Run from the project root as 'python3 
 the SIGNOFF_ variables set.
 """
 
-import os
 import sys
-from pathlib import Path
 
-from allodet import blocks, model
+from allodet import blocks, model, runs
 from allodet.runs import ROOT, deck_lines, defined, printed, simulate
 from allodet.measure import TableError
 
@@ -55,10 +53,8 @@ def block_figures(folder, header, netlist, vdd):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    bench = runs.Bench()
+    folder, header, netlist, vdd = bench.folder, bench.header, bench.netlist, bench.vdd
     figures = block_figures(folder, header, netlist, vdd)
     figures["model_count"] = model.count(folder / "model", model.parameters(figures, vdd))[0]
     figures["count_ratio"] = figures["model_count"] / model.TYPICAL_COUNT

@@ -4,19 +4,15 @@ at 10 pF, with both counts and their difference.
 Run from the project root as 'python3 -m allodet.model_bench' with the SIGNOFF_ variables set.
 """
 
-import os
 import sys
-from pathlib import Path
 
 from allodet import measure, mismatch, model, runs
 from allodet.measure import TableError
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    bench = runs.Bench()
+    folder, header, netlist, vdd, temp = bench.folder, bench.header, bench.netlist, bench.vdd, bench.temp
 
     figures = mismatch.block_figures(folder, header, netlist, vdd)
     model_count = model.count(folder / "model", model.parameters(figures, vdd))[0]

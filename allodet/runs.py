@@ -1,6 +1,7 @@
 """ngspice runs made by the command benches, on the header and the netlist that signoff gives."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -13,6 +14,17 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 # a line of an ngspice log that voids the run
 FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|unable to open", re.I | re.M)
 COSIM = "$ROOT/build/rtl/allodet_soc.vvp"
+
+
+class Bench:
+    """What signoff gives a command bench: its run folder, the model header, the netlist and the condition."""
+
+    def __init__(self):
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
 
 
 def defined(netlist):

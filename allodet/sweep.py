@@ -6,7 +6,6 @@ of its corner. 'python3 -m allodet.sweep supply FOLDER' reads the yield samples 
 and prints the supply table of their worst die.
 """
 
-import os
 import statistics
 import sys
 from pathlib import Path
@@ -27,10 +26,8 @@ def sweep(folder, values):
 
 
 def corner():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    bench = runs.Bench()
+    folder, header, netlist, vdd = bench.folder, bench.header, bench.netlist, bench.vdd
     figures = mismatch.block_figures(folder, header, netlist, vdd)
     counts, slopes = sweep(folder, model.parameters(figures, vdd))
     for name, value in figures.items():

@@ -3,10 +3,11 @@ Allodet transfer: phase generator and transfer network from reset into the pin
 .include ../blocks/allodet_phases.sp
 .include pin.sp
 
-* The trapezoidal method stopped with 'timestep too small' in the pad's upper ESD diode, and without
-* rshunt the operating point failed on that diode at ss, 0 C, 1.32 V, whose reverse current is far below
-* one picoampere there. Gear with one picoampere per volt on every node ran at both.
-.option method=gear reltol=1e-4 rshunt=1e12
+* The undamped trapezoidal method stopped with 'timestep too small' in the pad's upper ESD diode, and
+* without rshunt the operating point failed on that diode at ss, 0 C, 1.32 V, whose reverse current is far
+* below one picoampere there. The damped rule (xmu=0.45) at reltol 2e-4 gave the step, drift and gaps of
+* gear at reltol 1e-4 within 0.01 count and 0.03 ns at ff, 1.32 V, 70 C, in two thirds of the time.
+.option method=trap xmu=0.45 reltol=2e-4 rshunt=1e12
 
 vsupply vdd 0 {vdd}
 

@@ -24,6 +24,11 @@ The first conversion starts 66 cycles (16.5 us) after ``enable``. The phase gene
 is ever cut short. Its local clock stops while neither request is pending and both sampled requests are
 low, so the phase generator draws no switching power before the first reset.
 
+Only a rise in capacitance is flagged. A count below the baseline, as from a pin that loses capacitance or
+an open pin (about 10 counts), never raises ``tamper``. A pin shorted to ground never reaches vref, so the
+conversion ends at 511 with ``tamper`` high, and a pin shorted to the supply trips at the first decision
+with ``tamper`` low.
+
 Ports
 -----
 
@@ -58,20 +63,210 @@ Ports
 The comparator block has a ``clear`` input in addition to the ports of the plan. It is driven by the
 phase generator's ``rst``, which is high while the detector is off and through every reset.
 
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Cycles of clk
+     - Time at 4 MHz
+   * - ``enable`` to the first reset (synchroniser and WAKE)
+     - 66
+     - 16.5 us
+   * - reset before each conversion
+     - 4
+     - 1 us
+   * - COUNT at 10 pF (tt)
+     - count + 2
+     - about 40.5 us
+   * - ``valid`` pulse
+     - 1
+     - 250 ns
+   * - longest conversion (overflow)
+     - 4 + 513
+     - 129 us
+
+``count``, ``valid`` and ``tamper`` change on the rising edge of clk. ``baseline`` and ``threshold`` are
+read on the edge that ends COUNT and must be held static by the SoC.
+
 Figures
 -------
 
-The figures are listed in the README, each with the run that made it. The transfer network and the
-comparator are drawn, and every bench simulates their extracted netlists (capacitance only). The reference
-and the phase generator are schematics with estimated wire loads (2 fF on each internal net), and the
-wiring between blocks carries 10 fF on each net and 50 fF on the pin route.
+The figures of every row are given in the README, each with its source and the run that made it. The
+transfer network and the comparator are drawn, and every bench simulates their extracted netlists
+(capacitance only). The reference and the phase generator are schematics with estimated wire loads (2 fF
+on each internal net), and the wiring between blocks carries 10 fF on each net and 50 fF on the pin route.
+Figures of the model come from Icarus, fed by block decks on that same mixed netlist, and the logic's from
+Icarus and from the routed layout.
+
+Real-number model
+-----------------
+
+``model/allodet_frontend.sv`` has the ports of the analog side, with the pin's capacitance as a real
+input. It follows the phase generator's timing (requests sampled on the falling edge, rst and phi2 from
+the next rising edge) and applies one charge-sharing step on each phase. In phi1 Cp1 is recharged to VDD
+and Cp2 shares with the pin, v = (Cp2 v2 + (Cpin + Cpad) vpin) / (Cp2 + Cpin + Cpad). In phi2 Cp1 shares
+with Cp2, v2 = (Cp1 VDD + Cp2 v2) / (Cp1 + Cp2), and the comparator sets ``trip`` when the isolated pin
+is above REF_RATIO VDD + OFFSET. Reset grounds the pin and Cp2. The headroom then shrinks by
+r = 1 - Cs / (Cpin + Cpad + Cp2) a cycle, with Cs the series value of Cp1 and Cp2.
+
+The model takes its parameters at each corner from three block decks, the same ones that the ``yield``
+bench runs for each mismatch sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - CP1, effective
+     - the transfer network's fitted step, ln 2 / -ln r into 10 pF, solved for Cp1 with Cp2 = 500 fF and
+       Cpad = 0.1 pF (``allodet.model.effective_cp1``)
+   * - REF_RATIO
+     - 0.5 plus vref's settled error from VDD/2, over VDD
+   * - OFFSET
+     - the comparator's input offset, by a binary search with the pin model on inp and the reference on
+       inn
+
+The ``model`` bench runs those decks, the model and the whole circuit at 10 pF at each corner. Runs with
+``signoff sim`` on 2026-12-23 (extracted core, final time-step settings at ss and ff, the earlier ones at
+tt) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step (counts)
+     - Offset (mV)
+     - vref error (mV)
+     - Model
+     - Transistors
+     - error_counts
+   * - tt
+     - 158.52
+     - 0.020
+     - -0.025
+     - 160
+     - 160
+     - 0
+   * - ss
+     - 145.98
+     - 0.527
+     - 0.069
+     - 148
+     - 147
+     - 1
+   * - ff
+     - 171.61
+     - -0.762
+     - 0.041
+     - 173
+     - 174
+     - 1
+
+The count is an integer and a decision that lands within a fraction of a millivolt of the comparator's
+threshold can go either way, so the model and the transistors agree to within one count here, against a
+limit of 3.
+
+``make sweep`` runs the model from 5 to 20 pF at each corner (``benches/records.toml``), fed by that
+corner's block decks. The run of 2026-12-23 gave these counts, with the slope between neighbouring points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 5 pF
+     - 10 pF
+     - 11 pF
+     - 15 pF
+     - 20 pF
+     - Counts per pF
+   * - tt
+     - 85
+     - 160
+     - 175
+     - 235
+     - 310
+     - 15.0
+   * - ss
+     - 79
+     - 148
+     - 162
+     - 217
+     - 286
+     - 13.5 to 14
+   * - ff
+     - 92
+     - 173
+     - 189
+     - 254
+     - 335
+     - 16 to 16.5
+
+The whole circuit on transistors gave 308, 284 and 337 counts at 20 pF (``make pin20``), against the
+model's 310, 286 and 335. The plot is drawn by ``doc/figures/plot_sweep.py`` from the sweep, the
+conversion bench's counts at 10 and 11 pF of the CI run named in the README, and ``make pin20``.
+
+.. image:: figures/model_sweep.png
+
+Control logic
+-------------
+
+``rtl/allodet_control.sv`` is synthesised with sg13g2_stdcell. Its testbench ``tb/allodet_control_tb.sv``
+runs it with the model in Icarus and counts failed checks: enrolment of a baseline at 10 pF, a 1 pF probe
+that raises ``tamper``, the threshold at baseline plus threshold minus one and exactly, a 1 pF drop that
+must not raise ``tamper``, the open, grounded and supply-shorted pin, ``trip`` held high by the model
+through RESET, ``enable`` dropped mid-conversion and raised again, ``rst_n`` asserted mid-run, and
+back-to-back conversions. The expected counts come from the model's recurrence. The reset test
+``tb/allodet_reset_tb.sv`` starts with every input unknown and then drives seeded random inputs for three
+rounds of 700 cycles, and counts output bits that are x or z after reset. Icarus takes the ``default``
+branch for an unknown state, so a missing reset on a register that is rewritten before it reaches an
+output is not seen by this test.
+
+``flow/run.sh`` runs the stock OpenROAD flow of the PDK platform to detailed routing (no fill, no final
+stage) at 40% core utilisation, with repair at the slow and fast Liberty corners, and times the routed
+design at both corners on RCX parasitics with 5% early and late derates in the SDC. clk is constrained to
+250 ns, ``run`` and ``rst_req`` to the falling edge where the phase generator samples them, and
+``enable`` and ``trip`` are asynchronous and bounded by a 10 ns maximum delay. One nominal extraction
+serves both corners.
 
 Energy
 ------
 
 One 10 pF conversion draws 124.0 pJ from the analog supply at tt, 66.7 pJ at ss and 586 pJ at ff
-(``conversion`` bench, final CI run, extracted core). The specification judges tt alone. At ff the
-reference stack's subthreshold current rises to 7.3 uA at 1.32 V and 70 C and dominates.
+(``conversion`` bench, extracted core; see the README for the run). The specification judges tt alone.
+At ff the reference stack's subthreshold current rises to 7.3 uA at 1.32 V and 70 C and dominates.
+``make energy`` splits the energy at tt by block, each block on its own ammeter from the analog supply,
+over the same window as the energy row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Energy (pJ)
+     - Budget (pJ)
+   * - phase generator and switch drivers
+     - 62.8
+     - 50
+   * - comparator
+     - 22.8
+     - 25
+   * - reference
+     - 29.9
+     - 48
+   * - transfer network, with the charge into the pin
+     - 7.8
+     - 13
+   * - all four
+     - 123.3
+     - 136
+
+The run of ``make energy`` on 2026-12-23 (extracted core, 160 counts) is a separate whole-circuit run
+from the CI run, with the final time-step settings. The phase generator is over its budget by 13 pJ, about
+0.4 pJ a cycle against the plan's 0.3 pJ, and the total stays within the plan's 136 pJ and the row's
+200 pJ.
+
 
 Layout
 ------
@@ -95,8 +290,10 @@ The core is drawn by two Magic scripts from the kit's device generators (``make 
      - 39.08 fF
 
 The area and wiring figures are signoff's ``area_um2`` and ``wiring_fF`` of the core configuration
-(``signoff run signoff/core.toml`` on 2026-12-23). The two cells together take 1630.7 um2. The reference
-(5.8 pF filter of 62 um square) and the phase generator are not drawn.
+(``signoff run signoff/core.toml`` on 2026-12-23). The two cells together, the drawn analog core, take 1630.7 um2. The reference
+(5.8 pF filter of 62 um square) and the phase generator are not drawn. The control logic's standard cells
+take 4058.8 um2 after clock tree synthesis and timing repair, placed in a core of 8448 um2 sized for 40%
+utilisation (``flow/run.sh`` on 2026-12-23).
 
 In the transfer network, Cp1 sits at the centre of a 6 by 5 array of MIM sites, with S1 and S2 in the site
 beside it and the ten Cp2 units around both. A ring of 18 dummy units, their plates tied to vss, surrounds
@@ -175,14 +372,57 @@ and passive corner at 1.2 V, 27 C:
 Every gap lies inside 3 to 15 ns. The drift misses its budget of 0.2 count wherever the transistors are
 fast and hot, as at the ff corner itself, and stands in ``signoff/pending`` (see the failure notes).
 
-Mismatch
---------
+Mismatch and yield
+------------------
 
-The ``yield`` bench runs three block decks on each of 30 fixed-seed mismatch samples at tt (final CI run,
-extracted transfer network and comparator): the comparator's input offset has a sigma of 3.86 mV, vref's
-error from VDD/2 a sigma of 0.351 mV, the step at the boost's release lies within -1.29 to 1.28 mV at three
-sigma about its mean, and the transfer network's effective step has a sigma of 0.230 count. ``make
-wake-mismatch`` ran the wake bench at ss, 0 C, 1.08 V without mismatch and on three fixed seeds on
+The ``yield`` bench runs three block decks on each of 30 fixed-seed mismatch samples at tt (extracted
+transfer network and comparator) and feeds each sample's figures to the model at 10 pF. The model's count
+over 160, the specification's typical count, is the yield row. A ``signoff sim`` run of the bench on
+2026-12-23 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Statistic
+     - Value
+     - Limit
+   * - offset_mv
+     - sigma
+     - 3.86 mV
+     - at most 5 mV
+   * - ratio_error_mv
+     - sigma
+     - 0.351 mV
+     - at most 3 mV
+   * - release_step_mv
+     - mean and 3 sigma
+     - -1.29 to 1.28 mV
+     - -4 to 4 mV
+   * - step_counts
+     - sigma
+     - 0.230 count
+     - at most 0.3 count
+   * - model_count
+     - range, sigma
+     - 157 to 162, 1.34 counts
+     -
+   * - count_ratio
+     - mean and 3 sigma
+     - 0.975 to 1.025
+     - 0.9 to 1.1
+
+The comparator's offset dominates, as the budget expected (1.9 of 2.3 counts in sigma). With the reference
+tapped one device up the stack (the planted fault) the ratio is 2.0 on every sample.
+
+``make supply-offsets`` runs the same 30 samples and then the model over supply on the three-sigma die,
+the mean plus or minus three sigma of the comparator offset and vref's error together, which are fixed in
+volts and so move the count as 1/VDD (design review R5). On 2026-12-23 the 30 samples put that die at -11.9 and +11.3 mV. The model's count at 1.08,
+1.14, 1.2, 1.26 and 1.32 V was 155, 155, 156, 156 and 156 on the low side and 165, 165, 164, 164 and 164
+on the high side, a shift of 1 count over supply on either side, against 0.8 count in the false-alarm
+budget for 17 mV. The typical die gave 160 at every supply.
+
+``make wake-mismatch`` ran the wake bench at ss, 0 C, 1.08 V without mismatch and on three fixed seeds on
 2026-12-23. Every run gave a first valid conversion 17.9 us after ``enable``, with its count equal to the
 next one's: 147 without mismatch and 146, 147 and 145 on the three seeds.
 
@@ -190,9 +430,11 @@ Large pin capacitance
 ---------------------
 
 ``make pin20`` runs the single-conversion deck with a 20 pF pin at each corner, with the time-step settings
-of every other run (trapezoidal, ``reltol=1e-4``, ``xtrtol=7``). On 2026-12-23, with the extracted core,
-it converted at every corner, to 308 counts at tt, 284 at ss and 337 at ff, against about 311 expected
-at tt from the 10 pF count. The three runs took 7 minutes side by side.
+of every other whole-circuit run (damped trapezoidal rule with ``xmu=0.45``, ``reltol=2e-4``, a 10 ns step
+cap and ``xtrtol=7``). On 2026-12-23, with the extracted core, it converted at every corner, to 308 counts
+at tt, 284 at ss and 337 at ff, against 310, 286 and 335 from the model. The three runs took 344 s side by
+side and 14.8 core-minutes. With a 25 ns step cap the run at ss stopped at 23.5 us with 'timestep too small'
+in the pad's upper ESD diode (see the failure notes).
 
 Schematic values
 ----------------

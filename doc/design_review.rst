@@ -134,10 +134,10 @@ item stands in ``signoff/pending``.
      - The single-conversion deck with a 20 pF pin stopped with 'timestep too small' in the pad's ESD
        diode when d_cosim forced trtol to 1.
      - serious
-     - The whole-circuit decks run with ``xtrtol=7``, with which the 20 pF conversion completes at every
-       corner. The cause was not isolated by a run. The transfer block bench met the same stop with the
-       trapezoidal method at tt and uses gear, which the whole-circuit decks do not, because it is 1.6 to
-       2.2 times as slow there.
+     - The cause is the internal node between each ESD diode's series resistance and its junction (about
+       0.25 ps), on which the undamped trapezoidal rule rings; a scratch run without that resistance
+       converted. The whole-circuit harness damps the rule with ``xmu=0.45`` and caps the step at 10 ns,
+       with which the 20 pF conversion completes at every corner. The transfer block bench uses gear.
      - ``make pin20``, the whole circuit at 20 pF at each corner, recorded in the datasheet.
    * - V2
      - In the core configuration every listed cell of a bench needs a layout, and the comparator and

@@ -167,5 +167,35 @@ fitted step, but its change with the pin voltage does: the off currents of S2 in
 S1 in phi2 (0.78 to 0.95 nA) and of the reset stacks act as a conductance of about 1.4 nS on the pin and
 Cp2, where 0.19 nS would meet the budget. S3's part is not leakage, since driving its gate below ground
 removed only 0.04 count. The first attempt, S1 and S2 stacked as two series devices and the reset stacks
-made three deep, gave 0.80 counts in a scratch copy of the extracted netlist and was not adopted. The row
-stands in ``signoff/pending`` with these figures.
+made three deep, gave 0.80 counts in a scratch copy of the extracted netlist and was not adopted.
+
+Further runs on the schematic (plain ngspice copies of the transfer bench, where the design as built gives
+1.61) showed that S3's part is gate current through the oxide of its NMOS while it is on (0.37 nA at ff,
+falling as the pin rises, 1.9 nS at 1.32 V, 70 C against 0.84 nS at 1.2 V, 27 C), and that S2's PMOS
+leaks as much as its NMOS. The second attempt made S1 two 0.15 um devices in series and each half of S2
+likewise, narrowed S3's NMOS to 0.5 um and widened its PMOS to 8 um in a well tied to Cp2, and replaced
+the pin's reset stack by a link from Cp2 to the pin. It gave 0.113, 0.404, 0.148 and 0.191 counts at the
+four ff extremes (1.32 V 70 C, 1.08 V 70 C, 1.32 V 0 C, 1.08 V 0 C), with the pin reset 1.8 times
+slower, and was not adopted. The third attempt made S2 three devices deep, split S3's PMOS between a well
+on Cp2 and one on the pin to cancel its change with supply, and sized the reset link and a three-deep
+stack on Cp2 to reset as fast as today. It gave 0.348, 0.387, 0.036 and 0.037 counts at ff and 0.008 at
+tt, 1.32 V, 70 C, and was not adopted. In that design the reset path gives 0.36 of the 0.387 count, and
+its leakage scales with its speed: the same circuit with devices sized for a reset 2.8 times slower
+reached 0.199 to 0.204 counts, but then four reset cycles leave about 3 mV on the pin, over one count.
+Meeting the budget with margin would need a longer RESET in the control logic or reset gates driven below
+ground, and neither was tried. The row stands in ``signoff/pending`` as unmet after three attempts, with
+1.41 counts as built (extracted) and 0.387 as the best attempt (schematic).
+
+Time step collapse in the pad's ESD diode
+-----------------------------------------
+
+To cut simulation time the whole-circuit decks were moved to ``reltol=2e-4`` and a 25 ns step cap. The
+10 pF run at ss, 0 C, 1.08 V then stopped at 33 us with 'timestep too small', where the same deck without
+the cap had converted. Each of the kit's ESD diodes has a series resistance (8.3 ohm for the pad's diodes)
+in front of a junction of about 30 fF, an internal node with a time constant near 0.25 ps, on which the
+trapezoidal rule rings without decay once a step jumps over an edge of the pad. The same run with the
+series resistance removed in a scratch copy of the diode model converted, which isolated the cause. The
+harness now damps the rule with ``xmu=0.45``, which kept the counts and moved the interpolated crossing by
+under 0.01 count at tt, ss and ff. With the 25 ns cap the 20 pF run at ss still stopped, at 23.5 us in the
+upper diode, and it converted with a 10 ns cap, which the harness now uses. ``xmu=0.3`` moved that count
+from 284 to 281 and was not used. ``make pin20`` covers the case at every corner.

@@ -27,6 +27,9 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
 | phase generator | `blocks/allodet_phases.sp` | requests sampled on both clock edges, local clock stopped while idle, non-overlap, switch drivers |
 | wiring | `blocks/allodet_analog.sp` | the four blocks and the estimated wiring between them |
 | control | `rtl/allodet_control.sv` | OFF, WAKE (64 cycles), RESET (4 cycles), COUNT; count, valid, tamper |
+| model | `model/allodet_frontend.sv`, `model/allodet_count.sv` | real-number model of the analog side, and a top that prints its counts |
+| logic benches | `tb/allodet_control_tb.sv`, `tb/allodet_reset_tb.sv` | self-checking bench around the control and the model, reset test |
+| flow | `flow/` | the PDK platform's stock OpenROAD flow on the control, to detailed routing |
 
 The transfer network and the comparator are drawn by Magic scripts from the kit's device generators, and
 every bench of both configurations simulates their extracted netlists (capacitance only). The reference and
@@ -94,8 +97,10 @@ conversion bench at tt (schematic, an earlier run before the core was drawn), dr
 ## Use
 
 The project needs these tools, which it finds on the machine and does not install: `signoff` (the
-sign-off command), ngspice 45 with XSPICE and d_cosim for Icarus, Icarus Verilog, Magic, Yosys, GNU make
-and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages (numpy, pytest) are installed by the Makefile.
+sign-off command), ngspice 45 with XSPICE and d_cosim for Icarus, Icarus Verilog, Magic, Yosys with
+`read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and the IHP SG13G2 PDK
+under `$PDK_ROOT`. Python packages (numpy, pytest) are installed by the Makefile; the plot scripts in
+`doc/figures/` also need matplotlib.
 
 ```
 make layout        # the two core cells in build/layout
@@ -105,6 +110,9 @@ make pin20         # the whole circuit with a 20 pF pin at each corner
 make wake-mismatch # the wake bench at ss on three fixed mismatch seeds
 make crossings     # the transfer bench at the crossings of the supply, temperature and passive ranges
 make reltol        # the conversion bench at tt with reltol tightened tenfold, in a copy under build/
+make sweep         # the model from 5 to 20 pF at each corner, fed by that corner's block decks
+make supply-offsets # the 30 yield samples, then the model over supply on their three-sigma die
+make energy        # one 10 pF conversion at tt with its energy split by analog block
 ```
 
 `make test` ends with the verdicts of `signoff run`. Only SIGNOFF PASS is signed off. While items stand in
@@ -143,7 +151,7 @@ circuit (schematic) on 2026-12-23: the counts were the same (160, 160 and 175), 
 
 | document | contents |
 | --- | --- |
-| `doc/datasheet.rst` | ports, operation and figures |
+| `doc/datasheet.rst` | operation, ports, timing, the model, the logic, energy, layout and records |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the tests that cover them |
 | `doc/failures.rst` | design failures met, with cause and fix |
 | `signoff/pending` | rows and parts of the specification that are not met or not built yet |
