@@ -29,7 +29,7 @@ def split(lines):
             line += "".join(f" v.xanalog.vsupply_{block}#branch" for block in BLOCKS)
         elif line.startswith("let charge = "):
             line += "".join(f"\nlet charge_{block} = integ(v.xanalog.vsupply_{block}#branch)" for block in BLOCKS)
-        elif line.startswith(("linearize ", "wrdata ")):
+        elif line.startswith("wrdata "):
             line += "".join(f" charge_{block}" for block in BLOCKS)
         result.append(line)
     if found != set(BLOCKS):

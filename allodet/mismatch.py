@@ -15,7 +15,7 @@ from allodet.measure import TableError
 # a settled reference moves less than this from 5 to 6 us
 SETTLED_MV = 0.01
 # the offset search of benches/yield_offset.sp spans plus and minus this
-OFFSET_RANGE_MV = 40
+OFFSET_RANGE_MV = 100
 
 
 def offset(folder, header, netlist, cells):

@@ -9,13 +9,13 @@ rprobe probe_tip 0 1g
 .model probe_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e13
 
 * wake, two conversions at 10 pF and one at 11 pF, each allowed 10 % over its expected count
-.tran 5n {1.1u + (68 + 3*8 + 1.1*count10*(2 + 11.6/10.6)) * 250n} 0 10n
+.param run_end={1.1u + (68 + 3*8 + 1.1*count10*(2 + 11.6/10.6)) * 250n}
+.tran 5n {run_end}
+.csparam stop_time={run_end}
+.csparam conversions=3
 
 .control
-save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref trip
-run
 let charge = integ(-vdda#branch)
-linearize enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref charge trip
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref charge trip

@@ -6,12 +6,9 @@
 
 * Trapezoidal runs 1.6 times as fast as gear. Side by side with 1e-4 at tt, ss and ff, reltol 2e-4 kept
 * every count and moved the interpolated crossing by under 0.01 count, where 5e-4 moved it by 0.15 count at
-* ff and changed the count at ss. The decks cap the step at 10 ns rather than the 5 ns of their .tran step.
-* xmu=0.45 damps the trapezoidal rule. Each ESD diode's series resistance and junction form an internal
-* node with a time constant near 0.25 ps, on which the undamped rule rings until the step collapses: with
-* a 25 ns cap the 10 pF run at ss stopped at 33 us with 'timestep too small', and with xmu=0.45 the 20 pF
-* run at ss still stopped at 23.5 us in the upper diode, which a 10 ns cap cured. xmu=0.3 moved the
-* 20 pF count at ss by 3.
+* ff and changed the count at ss. xmu=0.45 damps the trapezoidal rule, which moved the crossing by under
+* 0.01 count more. A step cap above the 5 ns of the decks' .tran step stopped runs at ss with 'timestep too
+* small' in the pad's upper ESD diode, so there is none.
 .option method=trap reltol=2e-4 xmu=0.45
 
 * At ss, 0 C and reltol 1e-4 the operating point fails on the pad's ESD diodes, whose reverse current is
@@ -43,3 +40,38 @@ xlogic vddd 0 clk rst_n enable trip wake ref_on run rst_req valid tamper probe
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 allodet_control_cosim
 xanalog vdda 0 clk run rst_req ref_on wake pad trip allodet_analog
 xpin pad vdda 0 allodet_pin cpin={cpin}
+
+* Each deck sets stop_time, the end of its .tran, and conversions. The run stops 0.4 us after the rise of
+* rst_req that ends the last conversion, so its valid pulse is complete, rather than at the .tran's margin
+* of 10 % over the expected count; a run whose conversions never end stops at stop_time. The decks write
+* the simulator's own time points, because linearize would fill the time after the stop up to the .tran's end.
+.control
+save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref trip
+stop when time > 1.2u
+run
+let edges = 0
+let rising = 1
+while edges < 2 * conversions + 1
+  let now = time[length(time) - 1]
+  if now > stop_time - 1e-9
+    break
+  end
+  delete all
+  if rising
+    stop when v(rst_req) > 0.6
+  else
+    stop when v(rst_req) < 0.6
+  end
+  resume
+  let rising = 1 - rising
+  let edges = edges + 1
+end
+let now = time[length(time) - 1]
+if now < stop_time - 1e-9
+  delete all
+  let last = now + 0.4u
+  stop when time > $&last
+  resume
+end
+delete all
+.endc

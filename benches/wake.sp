@@ -3,13 +3,13 @@ Allodet wake: enable to the first valid conversion
 .include harness.sp
 
 * wake and two conversions, each allowed 10 % over its expected count
-.tran 5n {1.1u + (68 + 2*(8 + 1.1*count10)) * 250n} 0 10n
+.param run_end={1.1u + (68 + 2*(8 + 1.1*count10)) * 250n}
+.tran 5n {run_end}
+.csparam stop_time={run_end}
+.csparam conversions=2
 
 .control
-save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref
-run
 let charge = integ(-vdda#branch)
-linearize enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref charge
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref charge

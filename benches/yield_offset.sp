@@ -36,9 +36,9 @@ save trip vdd
 
 * Each trial starts again from the operating point, and the run keeps its mismatch across reset. The
 * decision while cleared gives the one that counts the kickback of an earlier decision, as in a conversion.
-let low = -40m
-let high = 40m
-repeat 11
+let low = -100m
+let high = 100m
+repeat 12
   let middle = (low + high) / 2
   alterparam offset = $&middle
   reset

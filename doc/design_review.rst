@@ -5,8 +5,8 @@ The plan was reviewed before design work by reading and hand arithmetic only. Ea
 case that fails, its severity, the fix taken into the design, and the test or run that covers it. A second
 reading of the plan added the case S1. The first circuit was then reviewed as netlists, benches and CI
 logs, with one conversion profiled, which gave the cases F1 to F5, and the next pieces of work were read
-against the specification, which gave V1 to V5. Where the covering part is not built yet, the row says so and the
-item stands in ``signoff/pending``.
+against the specification, which gave V1 to V5. Every covering test or run is built. Where it shows a
+figure unmet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -74,8 +74,7 @@ item stands in ``signoff/pending``.
      - serious
      - ``false_alarm`` takes the row's conditions, one run for each, side by side. One whole-circuit run
        is timed and the CI plan is redone from it.
-     - The timed runs and the CI time in the README: 988 s for the conversion run at ss, 33 minutes for
-       the whole CI run on eight cores.
+     - The timed runs and the CI time in the README (wall time and core-minutes of the final CI run).
    * - R8
      - At ff with bcs capacitors an 11 pF pin needs about 196 counts, so a fixed 60 us run gives no
        ``valid``.
@@ -88,7 +87,9 @@ item stands in ``signoff/pending``.
      - minor
      - Injection is a fixed count offset, with a drift budget of 0.2 count.
      - ``false_alarm`` bench, and the ``transfer`` bench's row ``transfer_drift`` at the supply and
-       temperature extremes of every corner.
+       temperature extremes of every corner. The drift is met at tt and ss and unmet at ff (1.41 counts),
+       where off leakage and S3's gate current, not injection, move the step; it stands in
+       ``signoff/pending`` after three recorded attempts.
    * - X1
      - The yield row was read as running at ss and ff.
      - not a fault
@@ -105,8 +106,11 @@ item stands in ``signoff/pending``.
        core, the mismatch runs, the model and the remaining faults it would pass 139 minutes on a
        two-core machine, against CI's 120.
      - serious
-     - ``xtrtol=7`` for every run, and a phase generator with fewer devices whose clock stops while no
-       conversion is pending. The block mismatch runs share one ``yield`` bench of 30 samples.
+     - ``xtrtol=7`` for every run, and a phase generator whose clock stops while no conversion is
+       pending. The block mismatch runs share one ``yield`` bench of 30 samples. The whole-circuit decks
+       then moved to ``reltol=2e-4`` and a damped trapezoidal rule and stop 0.4 us after their last
+       conversion, and the transfer bench from gear to the damped trapezoidal rule, each checked side by side
+       against the earlier settings.
      - ``.ci/run`` prints the wall time and the core-minutes of every process it started, and the README
        records them for the final CI run.
    * - F2
@@ -134,10 +138,9 @@ item stands in ``signoff/pending``.
      - The single-conversion deck with a 20 pF pin stopped with 'timestep too small' in the pad's ESD
        diode when d_cosim forced trtol to 1.
      - serious
-     - The cause is the internal node between each ESD diode's series resistance and its junction (about
-       0.25 ps), on which the undamped trapezoidal rule rings; a scratch run without that resistance
-       converted. The whole-circuit harness damps the rule with ``xmu=0.45`` and caps the step at 10 ns,
-       with which the 20 pF conversion completes at every corner. The transfer block bench uses gear.
+     - The whole-circuit decks run with ``xtrtol=7``, a damped trapezoidal rule (``xmu=0.45``) and no step
+       cap above their 5 ns .tran step; every run that stopped in the diode had such a cap. The cause was
+       not isolated (removing the diode's series resistance in a scratch copy did not cure it).
      - ``make pin20``, the whole circuit at 20 pF at each corner, recorded in the datasheet.
    * - V2
      - In the core configuration every listed cell of a bench needs a layout, and the comparator and

@@ -191,11 +191,11 @@ Time step collapse in the pad's ESD diode
 
 To cut simulation time the whole-circuit decks were moved to ``reltol=2e-4`` and a 25 ns step cap. The
 10 pF run at ss, 0 C, 1.08 V then stopped at 33 us with 'timestep too small', where the same deck without
-the cap had converted. Each of the kit's ESD diodes has a series resistance (8.3 ohm for the pad's diodes)
-in front of a junction of about 30 fF, an internal node with a time constant near 0.25 ps, on which the
-trapezoidal rule rings without decay once a step jumps over an edge of the pad. The same run with the
-series resistance removed in a scratch copy of the diode model converted, which isolated the cause. The
-harness now damps the rule with ``xmu=0.45``, which kept the counts and moved the interpolated crossing by
-under 0.01 count at tt, ss and ff. With the 25 ns cap the 20 pF run at ss still stopped, at 23.5 us in the
-upper diode, and it converted with a 10 ns cap, which the harness now uses. ``xmu=0.3`` moved that count
-from 284 to 281 and was not used. ``make pin20`` covers the case at every corner.
+the cap had converted. A damped trapezoidal rule (``xmu=0.45``) let that run convert, but the 20 pF run at
+ss still stopped at 23.5 us in the pad's upper ESD diode, and with a 10 ns cap a CI run lost the
+conversion and wake runs at ss (94 us) and one false-alarm run at tt, 70 C, 1.32 V, all in the same diode.
+Setting the diode's series resistance to zero in scratch copies did not cure the 20 pF case, so the cause
+is not that internal node, and it was not isolated further. Every failing run had a step cap above the
+decks' 5 ns .tran step, and no run without one failed, so the harness has no cap and keeps ``reltol=2e-4``
+with the damped rule. The run time is cut instead by stopping each run 0.4 us after its last conversion
+ends. ``make pin20`` covers the 20 pF case at every corner.

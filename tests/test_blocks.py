@@ -246,7 +246,7 @@ def test_offset_search_finds_a_known_offset(tmp_path, known):
 
 def test_offset_search_refuses_its_bound(tmp_path):
     with pytest.raises(TableError, match="bound"):
-        mismatch.offset(*stub_run(tmp_path, comparator=45e-3))
+        mismatch.offset(*stub_run(tmp_path, comparator=105e-3))
 
 
 def test_reference_figures_have_their_signs(tmp_path):
