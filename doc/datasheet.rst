@@ -130,8 +130,7 @@ bench runs for each mismatch sample:
        inn
 
 The ``model`` bench runs those decks, the model and the whole circuit at 10 pF at each corner. Runs with
-``signoff sim`` on 2026-12-23 (extracted core, final time-step settings at ss and ff, the earlier ones at
-tt) gave:
+the final CI run (extracted core; see the README for the run) gave:
 
 .. list-table::
    :header-rows: 1
@@ -145,25 +144,25 @@ tt) gave:
      - error_counts
    * - tt
      - 158.52
-     - 0.020
+     - 0.024
      - -0.025
      - 160
      - 160
      - 0
    * - ss
      - 145.98
-     - 0.527
+     - 0.513
      - 0.069
      - 148
      - 147
      - 1
    * - ff
      - 171.61
-     - -0.762
+     - -0.220
      - 0.041
      - 173
-     - 174
-     - 1
+     - 173
+     - 0
 
 The count is an integer and a decision that lands within a fraction of a millivolt of the comparator's
 threshold can go either way, so the model and the transistors agree to within one count here, against a
@@ -206,7 +205,8 @@ corner's block decks. The run of 2026-12-23 gave these counts, with the slope be
 
 The whole circuit on transistors gave 308, 284 and 337 counts at 20 pF (``make pin20``), against the
 model's 310, 286 and 335. The plot is drawn by ``doc/figures/plot_sweep.py`` from the sweep, the
-conversion bench's counts at 10 and 11 pF of the CI run named in the README, and ``make pin20``.
+conversion bench's counts at 10 and 11 pF of a CI run before the final one (it gave 174 and 191 at ff,
+where the final run gave 173 and 190), and ``make pin20`` with the 10 ns step cap.
 
 .. image:: figures/model_sweep.png
 
@@ -234,7 +234,7 @@ serves both corners.
 Energy
 ------
 
-One 10 pF conversion draws 124.0 pJ from the analog supply at tt, 66.7 pJ at ss and 586 pJ at ff
+One 10 pF conversion draws 124.3 pJ from the analog supply at tt, 66.8 pJ at ss and 584 pJ at ff
 (``conversion`` bench, extracted core; see the README for the run). The specification judges tt alone.
 At ff the reference stack's subthreshold current rises to 7.3 uA at 1.32 V and 70 C and dominates.
 ``make energy`` splits the energy at tt by block, each block on its own ammeter from the analog supply,
@@ -263,7 +263,8 @@ over the same window as the energy row:
      - 136
 
 The run of ``make energy`` on 2026-12-23 (extracted core, 160 counts) is a separate whole-circuit run
-from the CI run, with the final time-step settings. The phase generator is over its budget by 13 pJ, about
+from the CI run, made with the 10 ns step cap of that time; its total of 123.3 pJ is within 1% of the
+energy row's figure. The phase generator is over its budget by 13 pJ, about
 0.4 pJ a cycle against the plan's 0.3 pJ, and the total stays within the plan's 136 pJ and the row's
 200 pJ.
 
@@ -429,12 +430,12 @@ next one's: 147 without mismatch and 146, 147 and 145 on the three seeds.
 Large pin capacitance
 ---------------------
 
-``make pin20`` runs the single-conversion deck with a 20 pF pin at each corner, with the time-step settings
-of every other whole-circuit run (damped trapezoidal rule with ``xmu=0.45``, ``reltol=2e-4``, a 10 ns step
-cap and ``xtrtol=7``). On 2026-12-23, with the extracted core, it converted at every corner, to 308 counts
-at tt, 284 at ss and 337 at ff, against 310, 286 and 335 from the model. The three runs took 344 s side by
-side and 14.8 core-minutes. With a 25 ns step cap the run at ss stopped at 23.5 us with 'timestep too small'
-in the pad's upper ESD diode (see the failure notes).
+``make pin20`` runs the single-conversion deck with a 20 pF pin at each corner. On 2026-12-23, with the
+extracted core and the time-step settings of that time (damped trapezoidal rule with ``xmu=0.45``,
+``reltol=2e-4``, a 10 ns step cap, ``xtrtol=7``), it converted at every corner, to 308 counts at tt, 284 at
+ss and 337 at ff, against 310, 286 and 335 from the model. The 10 ns cap was then dropped, because it
+stopped CI runs at 10 pF (see the failure notes). With the final settings the 20 pF run was made at ss
+only, in a scratch copy of the deck, and gave 284 counts; ``make pin20`` was not run again with them.
 
 Schematic values
 ----------------

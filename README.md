@@ -42,51 +42,53 @@ the phase generator are schematics with estimated wire loads.
 
 ## Results
 
-The figures were made by the final CI run (`.ci/run` in a fresh clone on 2026-12-23, `signoff run` on
-`signoff/core.toml` and `signoff/allodet.toml`). Each comes from the whole circuit or a block bench with the
-transfer network and the comparator extracted and the reference and the phase generator as schematics
+The figures were made by the final CI run (`.ci/run` in a fresh clone on 2026-12-23 at the commit "Stop
+whole-circuit runs after their last conversion, drop the step cap, widen the offset search", `signoff run`
+on `signoff/core.toml` and `signoff/allodet.toml`). Each comes from the whole circuit or a block bench with
+the transfer network and the comparator extracted and the reference and the phase generator as schematics
 (signoff labels such a mixed run "on the schematic"), the control logic in Icarus through d_cosim, and kit
-standard cells between them. None comes from the model, which is not built yet. Figures in parentheses
-were printed by the same runs at a corner that the row does not judge. resolve is the slower of the two
-signs, and false_alarm, transfer_drift and non_overlap are the worst of the four supply and temperature
-extremes at each corner.
+standard cells between them, except where the source column says model, RTL or routed. Figures in
+parentheses were printed by the same runs at a corner that the row does not judge. resolve is the slower
+of the two signs, and false_alarm, transfer_drift and non_overlap are the worst of the four supply and
+temperature extremes at each corner.
 
-| row | figure | limit | tt | ss | ff |
-| --- | --- | --- | --- | --- | --- |
-| count_typical | conversion.count_10pf | 150 to 170 counts, tt | 160 | (147) | (174) |
-| function | conversion.flags_probe | at least 1 | 1 | 1 | 1 |
-| probe | conversion.probe_counts | at least 10 counts | 15 | 14 | 17 |
-| false_alarm | false_alarm.max_shift_counts | at most 3 counts | 1 | 0 | 1 |
-| energy | conversion.energy_pj | at most 200 pJ, tt | 124.0 | (66.7) | (586) |
-| wake | wake.wake_us | at most 20 us, ss | | 17.9 | |
-| sensitivity (stretch) | conversion.sensitivity_per_pf | at least 14.5 counts/pF, tt | 15.29 | (14.00) | (16.75) |
-| resolve | comparator.resolve_ns | at most 125 ns | 4.60 | 6.24 | 4.29 |
-| noise | noise.input_noise_mv | at most 0.5 mV rms | 0.213 | 0.189 | 0.242 |
-| startup | reference.settle_us | at most 20 us | 0.384 | 9.07 | 0.053 |
-| repeat (project) | conversion.repeat_counts | at most 1 count | 0 | 0 | 0 |
-| transfer_drift (project) | transfer.drift_counts | at most 0.2 counts | 0.133 | 0.060 | 1.41, unmet |
-| non_overlap (project) | transfer.gap_ns | 3 to 15 ns | 3.86 | 4.27 | 3.54 |
-| resolve (core) | comparator.resolve_ns, `core.toml` | at most 125 ns | met | 6.26 worst | met |
-| step (core) | transfer.step_counts, `core.toml` | 155 to 170 counts, tt | 158.5 | | |
+| row | figure | source | limit | tt | ss | ff |
+| --- | --- | --- | --- | --- | --- | --- |
+| count_typical | conversion.count_10pf | extracted core | 150 to 170 counts, tt | 160 | (147) | (173) |
+| function | conversion.flags_probe | extracted core | at least 1 | 1 | 1 | 1 |
+| probe | conversion.probe_counts | extracted core | at least 10 counts | 15 | 14 | 17 |
+| false_alarm | false_alarm.max_shift_counts | extracted core | at most 3 counts | 3 | 1 | 3 |
+| energy | conversion.energy_pj | extracted core | at most 200 pJ, tt | 124.3 | (66.8) | (584) |
+| wake | wake.wake_us | extracted core | at most 20 us, ss | | 17.9 | |
+| sensitivity (stretch) | conversion.sensitivity_per_pf | extracted core | at least 14.5 counts/pF, tt | 15.53 | (14.12) | (17.10) |
+| yield | yield.count_ratio | model fed by extracted block runs | 0.9 to 1.1 at 3 sigma | 0.974 to 1.026 | | |
+| resolve | comparator.resolve_ns | extracted | at most 125 ns | 4.60 | 6.24 | 4.29 |
+| noise | noise.input_noise_mv | extracted, .noise estimate | at most 0.5 mV rms | 0.213 | 0.189 | 0.242 |
+| startup | reference.settle_us | schematic | at most 20 us | 0.384 | 9.07 | 0.053 |
+| model_agreement | model.error_counts | model against extracted core | at most 3 counts | 0 | 1 | 0 |
+| logic_bench | logic.failures | RTL and model, Icarus | 0 | 0 | | |
+| logic_reset | logic.unknown_outputs | RTL, Icarus | 0 | 0 | | |
+| setup_slack | flow.setup_slack_ns | routed, slow and fast Liberty | at least 0 ns | 9.718 | | |
+| hold_slack | flow.hold_slack_ns | routed, slow and fast Liberty | at least 0 ns | 0.127 | | |
+| route | flow.route_violations | routed | 0 | 0 | | |
+| repeat (project) | conversion.repeat_counts | extracted core | at most 1 count | 0 | 0 | 0 |
+| transfer_drift (project) | transfer.drift_counts | extracted | at most 0.2 counts | 0.148 | 0.070 | 1.41, unmet |
+| non_overlap (project) | transfer.gap_ns | extracted load | 3 to 15 ns | 3.88 | 4.29 | 3.56 |
+| resolve (core) | comparator.resolve_ns, `core.toml` | extracted | at most 125 ns | met | met | met |
+| step (core) | transfer.step_counts, `core.toml` | extracted | 155 to 170 counts, tt | met | | |
 
-The yield bench runs 30 fixed-seed mismatch samples at tt and holds their block figures to rows of the
-project's own, all met:
+The model bench gave 160, 148 and 173 counts from the model against 160, 147 and 173 on transistors. The
+yield bench's block rows, all met: offset sigma 3.83 mV (at most 5), vref ratio error sigma 0.351 mV (at
+most 3), release step -1.29 to 1.28 mV at 3 sigma (-4 to 4), step sigma 0.230 count (at most 0.3). All
+four planted faults were caught (comparator latch by resolve, short delay by non_overlap, reference tap by
+yield, tamper compare by logic_bench), and core.toml gave SIGNOFF PASS with its via fault caught by LVS.
 
-| row | figure | statistic | limit | value |
-| --- | --- | --- | --- | --- |
-| offset | yield.offset_mv | sigma | at most 5 mV | 3.86 mV |
-| reference_ratio | yield.ratio_error_mv | sigma | at most 3 mV | 0.351 mV |
-| release_step | yield.release_step_mv | mean and 3 sigma | -4 to 4 mV | -1.29 to 1.28 mV |
-| step_spread | yield.step_counts | sigma | at most 0.3 counts | 0.230 counts |
-
-The wake figure ends at the first transfer of the first valid conversion, the end of its reset. The noise
-figure is an estimate from `.noise` of the first stage at its integration point, because ngspice has no
-periodic noise analysis, and it comes from the extracted comparator, although the specification names it
-on the schematic. The energy at ff is dominated by the reference stack, whose subthreshold current rises
-to 7.3 uA at 1.32 V and 70 C. transfer_drift misses at ff, where the off leakage of the transfer switches
-makes the step 0.8% larger at 70 C (doc/failures.rst), and it stands in `signoff/pending` with its best
-figure. The locked rows yield, model_agreement, logic_bench, logic_reset, setup_slack, hold_slack and route
-wait for the model, the logic bench and the flow script, and stand in `signoff/pending`.
+The false-alarm figure is 3 counts at tt (0 C at 1.32 V, 70 C at 1.08 V) and at ff (70 C, 1.08 V) in this
+run, at its limit, where the previous CI run with `reltol=1e-4` gave at most 1. The whole-circuit decks'
+time-step settings changed between the two runs (see Simulation time), and the cause of the difference was
+not investigated. transfer_drift misses at ff and stands in `signoff/pending` after three recorded attempts
+(doc/failures.rst). The noise figure is an estimate from `.noise`, because ngspice has no periodic noise
+analysis, and it comes from the extracted comparator; its schematic value is in the datasheet.
 
 ![Conversion at tt](doc/figures/conversion_tt.png)
 
@@ -122,30 +124,21 @@ gave SIGNOFF PASS in the final CI run, and `signoff/allodet.toml` SIGNOFF OPEN.
 
 ## Simulation time
 
-The final CI run took 1294 s of wall time on eight cores and 151.3 core-minutes, the processor time of
-every process below `make test`, against an aim of 150. The conversion runs took 562 s at tt, 537 s at ss
-and 650 s at ff, each false-alarm point (two whole-circuit runs) 380 to 455 s, the wake run 362 s and each
-transfer-bench point 66 to 71 s; a yield sample takes about 13 s and the comparator, noise and reference
-benches about 20 s each. The 24 whole-circuit runs of the false-alarm bench are about two thirds of the
-core-minutes. An earlier full CI run of the same design, which shared the machine with three other
-whole-circuit runs for its first 16 minutes, took 1552 s and 164.8 core-minutes with the same figures.
+The final CI run took 1615 s of wall time on eight cores and 180.9 core-minutes, the processor time of every
+process below `make test`, against the aim of 150, so `ci_time` stands in `signoff/pending`. Block benches
+whose decks did not change since the CI run before it (comparator 59 s to 77 s, noise 14 s to 17 s) took
+about 30% longer in this run, and so did the rest. That earlier run of the same day, with a 10 ns step cap
+that stopped three whole-circuit runs and so was dropped, took 137.1 core-minutes.
 
-Every run sets `xtrtol=7` (`[spice] init`), because the d_cosim bridges would otherwise lower trtol to 1 for
-the whole circuit. The conversion bench at tt took 874 s with trtol 1 and 532 s with `xtrtol=7` side by
-side on the schematic, with the same counts (160, 160, 175), slope 15.335 against 15.336 counts per pF and
-energy 109.41 against 109.25 pJ. A profile of 30 us of the single-conversion deck at tt (`rusage all`)
-spent 91% of its time in device evaluation, 4.7 Newton iterations per time point, and about 170 time
-points per clock cycle while idle against 195 to 227 while counting, nearly all within 15 ns of a clock
-edge. The phase generator therefore stops its local clock while no conversion is pending; the same 30 us
-took 61.6 s with the phase generator's clock held off until the end of WAKE, against 80.5 s. A 25 ns
-maximum step saved 5%, and the bridges' delays made no difference. The conversion at tt now takes 562 s
-in CI against 1071 s for the first circuit, and the next lever is the number of time points at each
-clock edge.
-
-The whole circuit with a 20 pF pin converted at every corner (`make pin20`, see the datasheet), with the
-final time-step settings. `make reltol` ran the conversion bench at tt with `reltol=1e-5` on the first
-circuit (schematic) on 2026-12-23: the counts were the same (160, 160 and 175), the slope 15.338 against
-15.336 counts per pF and the energy 109.19 against 109.25 pJ.
+The whole-circuit decks run trapezoidal with `reltol=2e-4`, a damped rule (`xmu=0.45`) and `xtrtol=7`, and
+each run stops 0.4 us after its last conversion ends. Side by side with `reltol=1e-4` at tt, ss and ff
+(single-conversion runs in scratch copies), `reltol=2e-4` kept every count and moved the interpolated
+crossing by under 0.01 count and took 12% less time; `reltol=5e-4` moved it by 0.15 count at ff and was not
+used. A step cap above the 5 ns .tran step saved another 15% but stopped runs at ss with 'timestep too
+small' in the pad's ESD diode (doc/failures.rst). The transfer bench runs the damped trapezoidal rule in
+place of gear, which gave its step, drift and gaps within 0.01 count and 0.03 ns in two thirds of the time.
+The false-alarm bench's 24 whole-circuit runs are about half of the core-minutes. `make reltol` was not run
+on the final settings.
 
 ## Documents
 
