@@ -49,6 +49,20 @@ def read_table(path, columns):
     return table
 
 
+# the harness's decision probe swings by about vdd at the decisions near the trip
+PROBE_SWING = 0.3
+
+
+def probe_followed(decision):
+    """Fail a whole-circuit table whose decision probe never followed the comparator's latch outputs.
+
+    The probe reads the latch by its node names in the comparator's netlist; a name that is not there gives a
+    new node with no swing, and the decisions near the trip would no longer be taken in small steps.
+    """
+    if len(decision) == 0 or numpy.max(numpy.abs(decision)) < PROBE_SWING:
+        raise TableError(f"the decision probe never swung by {PROBE_SWING} V, so it did not follow the comparator's latch")
+
+
 def edges(time, signal, level, rising=True):
     """Times at which the signal crosses the level, interpolated between samples."""
     above = signal > level

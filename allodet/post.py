@@ -13,11 +13,14 @@ from allodet import blocks, measure
 # columns as the decks name them, by the names that measure uses
 COLUMNS = {name: name for name in ["enable", "rst_req", "valid", "tamper", "charge", *[f"count{bit}" for bit in range(9)]]}
 COLUMNS |= {"phi1": "xanalog.phi1", "latch": "xanalog.latch", "rst": "xanalog.rst", "vref": "xanalog.vref", "pin": "pad"}
+COLUMNS |= {"decision": "decision"}
 
 
 def load(folder, name):
     table = measure.read_table(Path(folder) / name, list(COLUMNS.values()))
-    return {"time": table["time"]} | {name: table[column] for name, column in COLUMNS.items()}
+    table = {"time": table["time"]} | {name: table[column] for name, column in COLUMNS.items()}
+    measure.probe_followed(table["decision"])
+    return table
 
 
 def conversion(folder, vdd):

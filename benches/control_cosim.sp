@@ -1,6 +1,6 @@
 * conversion control in icarus through d_cosim
 * clk and trip enter, and the four controls leave, through kit buffers because they meet the analog blocks;
-* rst_n and enable come from the bench's own buffers, and count, valid, tamper and probe only go back to the bench
+* rst_n and enable come straight from the bench's sources, and count, valid, tamper and probe only go back to the bench
 
 .subckt allodet_control_cosim vdd vss clk rst_n enable trip wake ref_on run rst_req valid tamper probe
 + count0 count1 count2 count3 count4 count5 count6 count7 count8

@@ -25,28 +25,37 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* clock, reset and enable through kit buffers
+* the clock through a kit buffer, as a clock tree drives it into the phase generator and the logic;
+* rst_n and enable straight from their sources, since they meet only the logic's input bridge and a
+* buffer there adds devices that every step evaluates
 vclk clk_source 0 pulse(0 {vdd} 0 200p 200p 124.8n 250n)
 rclk clk_source clk_in 1k
 xclk clk clk_in vddd 0 sg13g2_buf_4
-vrst rst_source 0 pwl(0 0 0.5u 0 0.5002u {vdd})
-rrst rst_source rst_in 1k
-xrst rst_n rst_in vddd 0 sg13g2_buf_1
-ven enable_source 0 pwl(0 0 1.1u 0 1.1002u {vdd})
-ren enable_source enable_in 1k
-xen enable enable_in vddd 0 sg13g2_buf_1
+vrst rst_n 0 pwl(0 0 0.5u 0 0.5002u {vdd})
+ven enable 0 pwl(0 0 1.1u 0 1.1002u {vdd})
 
 xlogic vddd 0 clk rst_n enable trip wake ref_on run rst_req valid tamper probe
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 allodet_control_cosim
 xanalog vdda 0 clk run rst_req ref_on wake pad trip allodet_analog
 xpin pad vdda 0 allodet_pin cpin={cpin}
 
+* Decision probe, a copy of the comparator's latch outputs that loads nothing. The step control judges
+* a node's error against a charge floor (chgtol, 1e-14 C) above the whole charge of the latch's
+* few-femtofarad outputs, so it let one step of 0.9 ns cross a decision, and the comparator then found
+* the pin above vref at -7 mV, 4 counts early (doc/failures.rst). The copy charges 1 nF, so its error is
+* judged against its own charge and decisions are taken in small steps. It is weighted in from 0.9 vref
+* on the pin, where decisions are close: side by side with chgtol=1e-15, which resolves every decision,
+* it gave the same counts at tt, ss and ff, with 9% more solver iterations at tt against 54%.
+bdecision decision 0 v = (v(xanalog.xcomparator.out_p) - v(xanalog.xcomparator.out_n))
++ * 0.5 * (1 + tanh((v(pad) - 0.9 * v(xanalog.vref)) / 10m))
+cdecision decision 0 1n
+
 * Each deck sets stop_time, the end of its .tran, and conversions. The run stops 0.4 us after the rise of
 * rst_req that ends the last conversion, so its valid pulse is complete, rather than at the .tran's margin
 * of 10 % over the expected count; a run whose conversions never end stops at stop_time. The decks write
 * the simulator's own time points, because linearize would fill the time after the stop up to the .tran's end.
 .control
-save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref trip
+save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref trip decision
 stop when time > 1.2u
 run
 let edges = 0

@@ -101,6 +101,14 @@ on each internal net), and the wiring between blocks carries 10 fF on each net a
 Figures of the model come from Icarus, fed by block decks on that same mixed netlist, and the logic's from
 Icarus and from the routed layout.
 
+A count rests on the comparator's decisions near the trip, which take about a nanosecond each. With the
+solver's default charge tolerance a whole-circuit run could cross one in a single step and decide the
+wrong way by several millivolts, moving a count by up to 4 (failure notes, "Comparator decisions taken
+inside one time step"). The whole-circuit harness therefore carries a decision probe that makes the
+step control follow the latch once the pin is within 10% of vref. Side by side with a tenfold tighter
+charge tolerance on the single-conversion deck (2026-12-23, extracted core), it gave the same counts:
+160 at tt, 147 at ss and 174 at ff.
+
 Real-number model
 -----------------
 

@@ -195,7 +195,29 @@ the cap had converted. A damped trapezoidal rule (``xmu=0.45``) let that run con
 ss still stopped at 23.5 us in the pad's upper ESD diode, and with a 10 ns cap a CI run lost the
 conversion and wake runs at ss (94 us) and one false-alarm run at tt, 70 C, 1.32 V, all in the same diode.
 Setting the diode's series resistance to zero in scratch copies did not cure the 20 pF case, so the cause
-is not that internal node, and it was not isolated further. Every failing run had a step cap above the
+is not that internal node, and it was not isolated further. Scratch runs on 2026-12-23 repeated it: the
+20 pF run at ss with a 25 ns cap stopped at 23.5 us with and without that resistance, and at 89 us with a
+more damped rule (``xmu=0.2``), while the same run with a 10 ns cap converted. Every failing run had a step cap above the
 decks' 5 ns .tran step, and no run without one failed, so the harness has no cap and keeps ``reltol=2e-4``
 with the damped rule. The run time is cut instead by stopping each run 0.4 us after its last conversion
 ends. ``make pin20`` covers the 20 pF case at every corner.
+
+Comparator decisions taken inside one time step
+-----------------------------------------------
+
+A scratch copy of the single-conversion deck at tt, with the phase generator's latches changed and the
+bench's reset and enable buffers removed, counted 156 where the committed deck counted 160 (both on the
+extracted core, side by side on 2026-12-23). The comparator had set ``trip`` with the pin 7.2 mV below
+vref, and again at -4.6 mV, then cleared it at -1.9 mV. At that decision the first stage had built 73 mV
+the right way, but the solver took one step of 0.9 ns from before the latch started to regenerate to
+after it had resolved, and the latch fell the wrong way. The step control judges each charge's error
+against at least ``chgtol`` (1e-14 C), more than the whole charge of the latch's outputs, so it never
+looked at them. The same slip moved the count with settings that should not matter: ``reltol=3e-4``
+gave 156 and ``xmu=0.3`` gave 155, both with the committed circuit. With ``chgtol=1e-15`` every count
+came back (160 at tt, 147 at ss, 174 at ff, where the last CI run had 173) at half as much run time
+again. The harness now has a decision probe: a copy of the latch's output difference that loads nothing,
+charging 1 nF, weighted in once the pin is within 10% of vref, so the step control follows the decisions
+near the trip. It gave the same three counts as ``chgtol=1e-15`` with 9% more solver iterations at tt.
+The latch change that showed the slip was not kept, because it would have brought back "Latch writes
+lost under mismatch" above; the bench's reset and enable buffers stay out (8 devices, about 5% of a
+run's time), and the three counts above were made without them.

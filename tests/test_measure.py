@@ -202,3 +202,15 @@ def test_decisions_skip_the_cycle_before_reset(tmp_path):
         samples = measure.decisions(table, conversion, vdd)
         assert samples[0] < 0
         assert measure.crossing(samples) == pytest.approx(20.0, abs=1e-6)
+
+
+# decision probe of the whole-circuit harness
+
+def test_probe_that_swings_passes():
+    measure.probe_followed(numpy.array([0.0, 0.01, -1.1, 0.0, 1.05]))
+
+
+@pytest.mark.parametrize("column", [[0.0, 0.0, 0.0], [0.01, -0.02, 0.29], []])
+def test_probe_without_swing_fails(column):
+    with pytest.raises(measure.TableError):
+        measure.probe_followed(numpy.array(column))
