@@ -169,12 +169,13 @@ the final CI run (extracted core; see the README for the run) gave:
      - -0.220
      - 0.041
      - 173
-     - 173
-     - 0
+     - 174
+     - 1
 
 The count is an integer and a decision that lands within a fraction of a millivolt of the comparator's
 threshold can go either way, so the model and the transistors agree to within one count here, against a
-limit of 3.
+limit of 3. The CI run before the final one gave 173 on transistors at ff; the final one's harness
+resolves the comparator's decisions near the trip (see Figures).
 
 ``make sweep`` runs the model from 5 to 20 pF at each corner (``benches/records.toml``), fed by that
 corner's block decks. The run of 2026-12-23 gave these counts, with the slope between neighbouring points:
@@ -214,7 +215,7 @@ corner's block decks. The run of 2026-12-23 gave these counts, with the slope be
 The whole circuit on transistors gave 308, 284 and 337 counts at 20 pF (``make pin20``), against the
 model's 310, 286 and 335. The plot is drawn by ``doc/figures/plot_sweep.py`` from the sweep, the
 conversion bench's counts at 10 and 11 pF of a CI run before the final one (it gave 174 and 191 at ff,
-where the final run gave 173 and 190), and ``make pin20`` with the 10 ns step cap.
+where the final run gave 174 and 190), and ``make pin20`` with the 10 ns step cap, which gave the same 20 pF counts as the final harness.
 
 .. image:: figures/model_sweep.png
 
@@ -242,7 +243,7 @@ serves both corners.
 Energy
 ------
 
-One 10 pF conversion draws 124.3 pJ from the analog supply at tt, 66.8 pJ at ss and 584 pJ at ff
+One 10 pF conversion draws 124.3 pJ from the analog supply at tt, 66.8 pJ at ss and 587 pJ at ff
 (``conversion`` bench, extracted core; see the README for the run). The specification judges tt alone.
 At ff the reference stack's subthreshold current rises to 7.3 uA at 1.32 V and 70 C and dominates.
 ``make energy`` splits the energy at tt by block, each block on its own ammeter from the analog supply,
@@ -258,7 +259,7 @@ over the same window as the energy row:
      - 62.8
      - 50
    * - comparator
-     - 22.8
+     - 22.7
      - 25
    * - reference
      - 29.9
@@ -267,12 +268,12 @@ over the same window as the energy row:
      - 7.8
      - 13
    * - all four
-     - 123.3
+     - 123.2
      - 136
 
 The run of ``make energy`` on 2026-12-23 (extracted core, 160 counts) is a separate whole-circuit run
-from the CI run, made with the 10 ns step cap of that time; its total of 123.3 pJ is within 1% of the
-energy row's figure. The phase generator is over its budget by 13 pJ, about
+from the CI run, with the final harness; its total of 123.2 pJ is within 1% of the energy row's figure.
+An earlier run with a 10 ns step cap gave the same split within 0.1 pJ. The phase generator is over its budget by 13 pJ, about
 0.4 pJ a cycle against the plan's 0.3 pJ, and the total stays within the plan's 136 pJ and the row's
 200 pJ.
 
@@ -439,11 +440,10 @@ Large pin capacitance
 ---------------------
 
 ``make pin20`` runs the single-conversion deck with a 20 pF pin at each corner. On 2026-12-23, with the
-extracted core and the time-step settings of that time (damped trapezoidal rule with ``xmu=0.45``,
-``reltol=2e-4``, a 10 ns step cap, ``xtrtol=7``), it converted at every corner, to 308 counts at tt, 284 at
-ss and 337 at ff, against 310, 286 and 335 from the model. The 10 ns cap was then dropped, because it
-stopped CI runs at 10 pF (see the failure notes). With the final settings the 20 pF run was made at ss
-only, in a scratch copy of the deck, and gave 284 counts; ``make pin20`` was not run again with them.
+extracted core and the final harness (damped trapezoidal rule with ``xmu=0.45``, ``reltol=2e-4``,
+``xtrtol=7``, no step cap, the decision probe), it converted at every corner, to 308 counts at tt, 284 at
+ss and 337 at ff, against 310, 286 and 335 from the model. An earlier run with a 10 ns step cap gave the
+same three counts; that cap was dropped because it stopped CI runs at 10 pF (see the failure notes).
 
 Schematic values
 ----------------

@@ -42,8 +42,9 @@ the phase generator are schematics with estimated wire loads.
 
 ## Results
 
-The figures were made by the final CI run (`.ci/run` in a fresh clone on 2026-12-23 at the commit "Stop
-whole-circuit runs after their last conversion, drop the step cap, widen the offset search", `signoff run`
+The figures were made by the final CI run (`.ci/run` in a fresh clone on 2026-12-23 at the commit "Follow
+the comparator's decisions near the trip with a probe in the whole-circuit harness, drive rst_n and enable
+straight from the bench", `signoff run`
 on `signoff/core.toml` and `signoff/allodet.toml`). Each comes from the whole circuit or a block bench with
 the transfer network and the comparator extracted and the reference and the phase generator as schematics
 (signoff labels such a mixed run "on the schematic"), the control logic in Icarus through d_cosim, and kit
@@ -54,18 +55,18 @@ temperature extremes at each corner.
 
 | row | figure | source | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- | --- |
-| count_typical | conversion.count_10pf | extracted core | 150 to 170 counts, tt | 160 | (147) | (173) |
+| count_typical | conversion.count_10pf | extracted core | 150 to 170 counts, tt | 160 | (147) | (174) |
 | function | conversion.flags_probe | extracted core | at least 1 | 1 | 1 | 1 |
-| probe | conversion.probe_counts | extracted core | at least 10 counts | 15 | 14 | 17 |
-| false_alarm | false_alarm.max_shift_counts | extracted core | at most 3 counts | 3 | 1 | 3 |
-| energy | conversion.energy_pj | extracted core | at most 200 pJ, tt | 124.3 | (66.8) | (584) |
+| probe | conversion.probe_counts | extracted core | at least 10 counts | 15 | 14 | 16 |
+| false_alarm | false_alarm.max_shift_counts | extracted core | at most 3 counts | 1 | 0 | 1 |
+| energy | conversion.energy_pj | extracted core | at most 200 pJ, tt | 124.3 | (66.8) | (587) |
 | wake | wake.wake_us | extracted core | at most 20 us, ss | | 17.9 | |
 | sensitivity (stretch) | conversion.sensitivity_per_pf | extracted core | at least 14.5 counts/pF, tt | 15.53 | (14.12) | (17.10) |
 | yield | yield.count_ratio | model fed by extracted block runs | 0.9 to 1.1 at 3 sigma | 0.974 to 1.026 | | |
 | resolve | comparator.resolve_ns | extracted | at most 125 ns | 4.60 | 6.24 | 4.29 |
 | noise | noise.input_noise_mv | extracted, .noise estimate | at most 0.5 mV rms | 0.213 | 0.189 | 0.242 |
 | startup | reference.settle_us | schematic | at most 20 us | 0.384 | 9.07 | 0.053 |
-| model_agreement | model.error_counts | model against extracted core | at most 3 counts | 0 | 1 | 0 |
+| model_agreement | model.error_counts | model against extracted core | at most 3 counts | 0 | 1 | 1 |
 | logic_bench | logic.failures | RTL and model, Icarus | 0 | 0 | | |
 | logic_reset | logic.unknown_outputs | RTL, Icarus | 0 | 0 | | |
 | setup_slack | flow.setup_slack_ns | routed, slow and fast Liberty | at least 0 ns | 9.718 | | |
@@ -77,16 +78,19 @@ temperature extremes at each corner.
 | resolve (core) | comparator.resolve_ns, `core.toml` | extracted | at most 125 ns | met | met | met |
 | step (core) | transfer.step_counts, `core.toml` | extracted | 155 to 170 counts, tt | met | | |
 
-The model bench gave 160, 148 and 173 counts from the model against 160, 147 and 173 on transistors. The
+The model bench gave 160, 148 and 173 counts from the model against 160, 147 and 174 on transistors. The
 yield bench's block rows, all met: offset sigma 3.83 mV (at most 5), vref ratio error sigma 0.351 mV (at
 most 3), release step -1.29 to 1.28 mV at 3 sigma (-4 to 4), step sigma 0.230 count (at most 0.3). All
 four planted faults were caught (comparator latch by resolve, short delay by non_overlap, reference tap by
 yield, tamper compare by logic_bench), and core.toml gave SIGNOFF PASS with its via fault caught by LVS.
 
-The false-alarm figure is 3 counts at tt (0 C at 1.32 V, 70 C at 1.08 V) and at ff (70 C, 1.08 V) in this
-run, at its limit, where the previous CI run with `reltol=1e-4` gave at most 1. The whole-circuit decks'
-time-step settings changed between the two runs (see Simulation time), and the cause of the difference was
-not investigated. transfer_drift misses at ff and stands in `signoff/pending` after three recorded attempts
+The false-alarm figure is at most 1 count at every extreme (tt at 70 C, ff at 0 C and 1.08 V). The CI run
+before this one gave 3, at the limit, with the same circuit. Its harness could take a comparator decision
+inside one time step and find the pin above vref up to 7 mV too early, which moved a count by up to 4 in
+scratch runs (failure notes, "Comparator decisions taken inside one time step"); the decision probe that
+prevents it, and the bench's reset and enable buffers taken out, are the only changes to the whole-circuit
+runs since. The earlier false-alarm runs were not repeated point by point, so that cause is likely but
+not shown for them; the count at ff moved from 173 to 174 as in the scratch runs. transfer_drift misses at ff and stands in `signoff/pending` after three recorded attempts
 (doc/failures.rst). The noise figure is an estimate from `.noise`, because ngspice has no periodic noise
 analysis, and it comes from the extracted comparator; its schematic value is in the datasheet.
 
@@ -124,21 +128,38 @@ gave SIGNOFF PASS in the final CI run, and `signoff/allodet.toml` SIGNOFF OPEN.
 
 ## Simulation time
 
-The final CI run took 1615 s of wall time on eight cores and 180.9 core-minutes, the processor time of every
-process below `make test`, against the aim of 150, so `ci_time` stands in `signoff/pending`. Block benches
-whose decks did not change since the CI run before it (comparator 59 s to 77 s, noise 14 s to 17 s) took
-about 30% longer in this run, and so did the rest. That earlier run of the same day, with a 10 ns step cap
-that stopped three whole-circuit runs and so was dropped, took 137.1 core-minutes.
+The final CI run took 1510 s of wall time on eight cores and 172.4 core-minutes, the processor time of every
+process below `make test`, against the aim of 150, so `ci_time` stands in `signoff/pending`. By run folder
+(wall time of each, one core each): false_alarm 5114 s in 24 whole-circuit runs, conversion 1757 s, model
+709 s, transfer 689 s, yield 491 s, the reference-tap fault's yield rerun 466 s, the short-delay fault's
+transfer rerun 368 s, wake 355 s, and under 160 s for each of the rest. The whole-circuit runs are three
+quarters of the total. The CI run before it took 178.8 core-minutes, and the landed run of that commit 1395 s
+of wall time on a machine of the same kind.
 
-The whole-circuit decks run trapezoidal with `reltol=2e-4`, a damped rule (`xmu=0.45`) and `xtrtol=7`, and
-each run stops 0.4 us after its last conversion ends. Side by side with `reltol=1e-4` at tt, ss and ff
-(single-conversion runs in scratch copies), `reltol=2e-4` kept every count and moved the interpolated
-crossing by under 0.01 count and took 12% less time; `reltol=5e-4` moved it by 0.15 count at ff and was not
-used. A step cap above the 5 ns .tran step saved another 15% but stopped runs at ss with 'timestep too
-small' in the pad's ESD diode (doc/failures.rst). The transfer bench runs the damped trapezoidal rule in
-place of gear, which gave its step, drift and gaps within 0.01 count and 0.03 ns in two thirds of the time.
-The false-alarm bench's 24 whole-circuit runs are about half of the core-minutes. `make reltol` was not run
-on the final settings.
+Where a whole-circuit run's time goes was measured on the single-conversion deck at tt in scratch copies
+(2026-12-23, `rusage all`, side by side): 92% is loading the devices, about 1 ms for each of some 184,000
+solver iterations, and the matrix solve is 1%. Each MOS transistor costs about the same at every iteration (a
+second copy of the phase generator, 98 transistors with unloaded outputs, added 0.44 ms an iteration, and
+the bench's reset and enable buffers, which switch once, cost as much a device), so the time follows the
+device count: 98 transistors in the phase generator, 38 in the comparator (four
+of them layout dummies), 23 in the reference, 9 in the transfer network and 28 in kit buffers. The bench's
+reset and enable buffers, which drive only the logic's input bridge, were taken out (5% of a run). A
+phase generator with six-device latches would have saved 8% more, but such latches lost writes under
+mismatch before (doc/failures.rst), so it was not used. The solver's settings were tried too: a 25 ns step
+cap saved 7% of the iterations but stops 20 pF runs at ss in the pad's ESD diode, gear took a quarter
+longer, `reltol=3e-4` and `xmu=0.3` each moved the count by 4 or 5 through a decision taken inside one
+step, and `chgtol=1e-13` left the reference unstarted. The decision probe that keeps the
+comparator's decisions near the trip resolved costs 9% more iterations (doc/failures.rst), against 54% for
+a tenfold tighter charge tolerance that does the same. Without the false-alarm bench's 24 runs, which the
+row's twelve extremes and the co-simulation's single start per process fix, the rest would be about 87
+core-minutes.
+
+The whole-circuit decks run trapezoidal with `reltol=2e-4`, a damped rule (`xmu=0.45`), `xtrtol=7` and the
+decision probe, and each run stops 0.4 us after its last conversion ends. Side by side with `reltol=1e-4` at
+tt, ss and ff (single-conversion runs in scratch copies, before the probe), `reltol=2e-4` kept every count
+and moved the interpolated crossing by under 0.01 count and took 12% less time. The transfer bench runs the
+damped trapezoidal rule in place of gear, which gave its step, drift and gaps within 0.01 count and 0.03 ns
+in two thirds of the time. `make reltol` was not run on the final settings.
 
 ## Documents
 
