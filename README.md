@@ -133,8 +133,10 @@ process below `make test`, against the aim of 150, so `ci_time` stands in `signo
 (wall time of each, one core each): false_alarm 5114 s in 24 whole-circuit runs, conversion 1757 s, model
 709 s, transfer 689 s, yield 491 s, the reference-tap fault's yield rerun 466 s, the short-delay fault's
 transfer rerun 368 s, wake 355 s, and under 160 s for each of the rest. The whole-circuit runs are three
-quarters of the total. The CI run before it took 178.8 core-minutes, and the landed run of that commit 1395 s
-of wall time on a machine of the same kind.
+quarters of the total. A second clean-clone run of the commit after it (README, datasheet and pending text
+only) gave the same figures in 1424 s and 162.8 core-minutes, so the machine's speed moves the sum by about
+6%. The CI run before these took 178.8 core-minutes, and the landed run of that commit 1395 s of wall time
+on a machine of the same kind.
 
 Where a whole-circuit run's time goes was measured on the single-conversion deck at tt in scratch copies
 (2026-12-23, `rusage all`, side by side): 92% is loading the devices, about 1 ms for each of some 184,000
