@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/allodet.toml
 
-.PHONY: all deps rtl layout sim test reltol pin20 wake-mismatch crossings sweep supply-offsets energy clean
+.PHONY: all deps rtl layout sim test reltol pin20 skew idle wake-mismatch crossings sweep supply-offsets energy clean
 
 all: rtl
 
@@ -55,6 +55,10 @@ reltol: deps rtl
 pin20: deps rtl layout
 	signoff sim $(CONFIG) single --at cpin=20p -j 3
 
+# the logic's clock a quarter cycle early and late against the phase generator's, at tt
+skew: deps rtl layout
+	signoff sim $(CONFIG) single --corner tt --at skew=-62.5n,62.5n -j 2
+
 wake-mismatch: deps rtl layout
 	signoff sim $(CONFIG) wake --corner ss --samples 3 -j 3
 
@@ -69,6 +73,10 @@ sweep: deps rtl layout
 supply-offsets: deps rtl layout
 	signoff sim $(CONFIG) yield --samples 30 -j 4
 	$(PYTHON) -m allodet.sweep supply build/signoff/allodet.sim.yield
+
+# the phase generator from power-up with every gate latched on, and after enable drops in COUNT
+idle: deps layout
+	signoff sim benches/records.toml idle
 
 # energy of one 10 pF conversion at tt, split by analog block
 energy: deps rtl layout

@@ -46,11 +46,23 @@ def conversion(folder, vdd):
     return figures
 
 
+def narrowest(table, name, start, end, vdd):
+    """The narrowest complete pulse of a phase inside a window, in ns; a runt or a cut phase shows here."""
+    widths = [fall - rise for rise, fall in blocks.pulses(table["time"], table[name], vdd / 2) if start < rise and fall < end]
+    if not widths:
+        raise measure.TableError(f"no {name} pulse inside the conversion")
+    return min(widths) * 1e9
+
+
 def single(folder, vdd):
-    found = measure.conversions(load(folder, "single.txt"), vdd)
+    table = load(folder, "single.txt")
+    found = measure.conversions(table, vdd)
     if not found:
         raise measure.TableError("the run ended without a valid conversion")
-    return {"count": found[0].count, "tamper": found[0].tamper}
+    first = found[0]
+    return {"count": first.count, "tamper": first.tamper,
+            "phi1_narrowest_ns": narrowest(table, "phi1", first.start, first.end, vdd),
+            "latch_narrowest_ns": narrowest(table, "latch", first.start, first.end, vdd)}
 
 
 def wake(folder, vdd):

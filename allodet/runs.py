@@ -84,8 +84,10 @@ def conversions(folder, header, netlist, vdd, temp, name):
     """The whole circuit's conversions of the single-conversion deck at this supply and temperature.
 
     The Icarus co-simulation inside ngspice cannot be started again after a reset, so every condition is a
-    run of its own.
+    run of its own. The folder is made if it is missing, so that runs side by side can each have their own.
     """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     link = folder / "allodet_soc.vvp"
     if not link.exists():
         link.symlink_to(ROOT / "build/rtl/allodet_soc.vvp")

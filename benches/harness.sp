@@ -25,18 +25,19 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* the clock through a kit buffer, as a clock tree drives it into the phase generator and the logic;
-* rst_n and enable straight from their sources, since they meet only the logic's input bridge and a
-* buffer there adds devices that every step evaluates
-vclk clk_source 0 pulse(0 {vdd} 0 200p 200p 124.8n 250n)
-rclk clk_source clk_in 1k
-xclk clk clk_in vddd 0 sg13g2_buf_4
+* clocks and controls
+* Ideal sources with a clock tree's 200 ps edges drive the block and the logic, so no kit buffer is
+* evaluated at every step. skew moves the logic's clock against the block's, later when positive.
+.param skew=0
+.param skew_delay={skew < 0 ? skew + 250n : skew}
+vclk clk 0 pulse(0 {vdd} 0 200p 200p 124.8n 250n)
+vclk_logic clk_logic 0 pulse(0 {vdd} {skew_delay} 200p 200p 124.8n 250n)
 vrst rst_n 0 pwl(0 0 0.5u 0 0.5002u {vdd})
 ven enable 0 pwl(0 0 1.1u 0 1.1002u {vdd})
 
-xlogic vddd 0 clk rst_n enable trip wake ref_on run rst_req valid tamper probe
+xlogic vddd 0 clk_logic rst_n enable trip wake ref_on clock_on phi1_on phi2_on latch_on rst_req valid tamper probe
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 allodet_control_cosim
-xanalog vdda 0 clk run rst_req ref_on wake pad trip allodet_analog
+xanalog vdda 0 clk clock_on phi1_on phi2_on latch_on ref_on wake pad trip allodet_analog
 xpin pad vdda 0 allodet_pin cpin={cpin}
 
 * Decision probe, a copy of the comparator's latch outputs that loads nothing. The step control judges

@@ -11,20 +11,20 @@ Allodet transfer: phase generator and transfer network from reset into the pin
 
 vsupply vdd 0 {vdd}
 
-* clock, reset request and run through kit cells, as the logic drives them
-* rst_req rises after the third rising clock edge and run takes over four cycles later; both change
-* a nanosecond after the source edge, as the logic's outputs do
+* the clock through a kit buffer, as a clock tree drives it, and the control's outputs as the logic sets
+* them a nanosecond after its edges: rst_req and clock_on after the third rising clock edge, phi1_on at
+* the next falling edge, latch_on a cycle after rst_req, and phi2_on a cycle after run, which takes over
+* from rst_req four cycles later. rst_req drives nothing and marks the start for the measurement.
 vclk clk_source 0 pulse(0 {vdd} 50n 200p 200p 124.8n 250n)
 rclk clk_source clk_in 1k
 xclk clk clk_in vdd 0 sg13g2_buf_4
-vrst_req rst_req_source 0 pwl(0 0 551n 0 551.2n {vdd} 1551n {vdd} 1551.2n 0)
-rrst_req rst_req_source rst_req_in 1k
-xrst_req rst_req rst_req_in vdd 0 sg13g2_buf_1
-vrun run_source 0 pwl(0 0 1551n 0 1551.2n {vdd})
-rrun run_source run_in 1k
-xrun run run_in vdd 0 sg13g2_buf_1
+vrst_req rst_req 0 pwl(0 0 551n 0 551.2n {vdd} 1551n {vdd} 1551.2n 0)
+vclock_on clock_on 0 pwl(0 0 551n 0 551.2n {vdd})
+vphi1_on phi1_on 0 pwl(0 0 676n 0 676.2n {vdd})
+vlatch_on latch_on 0 pwl(0 0 801n 0 801.2n {vdd})
+vphi2_on phi2_on 0 pwl(0 0 1801n 0 1801.2n {vdd})
 
-xphases vdd 0 clk run rst_req phi1 phi1_b phi2 phi2_b latch latch_b rst allodet_phases
+xphases vdd 0 clk clock_on phi1_on phi2_on latch_on phi1 phi1_b phi2 phi2_b latch latch_b rst allodet_phases
 xtransfer vdd 0 phi1 phi1_b phi2 phi2_b rst pad allodet_transfer
 
 * The comparator is replaced by kit inverters with about the gate charge of its clock and clear inputs,

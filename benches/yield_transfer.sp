@@ -8,10 +8,10 @@ vsupply vdd 0 {vdd}
 
 * Kit buffers drive the switches on the phase generator's timing at tt, 1.2 V and 27 C, because the
 * phase generator would make each of the thirty samples several times as long.
-vphi1 phi1_source 0 pulse(0 {vdd} 804.6n 0.15n 0.15n 120.8n 250n)
-vphi1_b phi1_b_source 0 pulse({vdd} 0 804.5n 0.2n 0.2n 120.8n 250n)
-vphi2 phi2_source 0 pulse(0 {vdd} 1929.6n 0.15n 0.15n 120.9n 250n)
-vphi2_b phi2_b_source 0 pulse({vdd} 0 1929.5n 0.2n 0.2n 120.9n 250n)
+vphi1 phi1_source 0 pulse(0 {vdd} 806.0n 0.15n 0.15n 119.4n 250n)
+vphi1_b phi1_b_source 0 pulse({vdd} 0 805.9n 0.2n 0.2n 119.4n 250n)
+vphi2 phi2_source 0 pulse(0 {vdd} 1931.1n 0.15n 0.15n 119.5n 250n)
+vphi2_b phi2_b_source 0 pulse({vdd} 0 1931.0n 0.2n 0.2n 119.5n 250n)
 vrst rst_source 0 pwl(0 {vdd} 1800.4n {vdd} 1800.6n 0)
 rphi1 phi1_source phi1_in 1k
 rphi1_b phi1_b_source phi1_b_in 1k
@@ -25,7 +25,7 @@ xphi2_b phi2_b phi2_b_in vdd 0 sg13g2_buf_4
 xrst rst rst_in vdd 0 sg13g2_buf_4
 
 * latch and rst_req drive nothing here, and only mark the decisions and the start for the measurement
-vlatch latch 0 pulse(0 {vdd} 929.6n 0.15n 0.15n 120.9n 250n)
+vlatch latch 0 pulse(0 {vdd} 931.1n 0.15n 0.15n 119.5n 250n)
 vrst_req rst_req 0 pwl(0 0 551n 0 551.2n {vdd} 1551n {vdd} 1551.2n 0)
 
 xtransfer vdd 0 phi1 phi1_b phi2 phi2_b rst pad allodet_transfer

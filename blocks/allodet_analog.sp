@@ -1,7 +1,7 @@
 * allodet_analog: the four analog blocks wired together
 
-.subckt allodet_analog vdd vss clk run rst_req ref_on wake pin trip
-xphases vdd vss clk run rst_req phi1 phi1_b phi2 phi2_b latch latch_b rst allodet_phases
+.subckt allodet_analog vdd vss clk clock_on phi1_on phi2_on latch_on ref_on wake pin trip
+xphases vdd vss clk clock_on phi1_on phi2_on latch_on phi1 phi1_b phi2 phi2_b latch latch_b rst allodet_phases
 xtransfer vdd vss phi1 phi1_b phi2 phi2_b rst pin allodet_transfer
 xcomparator vdd vss latch latch_b pin vref rst trip allodet_comparator
 xreference vdd vss ref_on wake vref allodet_reference

@@ -1,8 +1,8 @@
 * allodet_phases: non-overlapping phases and switch drivers
 
-.subckt allodet_phases_inv in out vdd vss wn=0.3u wp=0.6u l=0.13u
-xn out in vss vss sg13_lv_nmos w={wn} l={l}
-xp out in vdd vdd sg13_lv_pmos w={wp} l={l}
+.subckt allodet_phases_inv in out vdd vss wn=0.3u wp=0.6u
+xn out in vss vss sg13_lv_nmos w={wn} l=0.13u
+xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends
 
 .subckt allodet_phases_nand a b out vdd vss wn=0.6u wp=0.6u
@@ -10,15 +10,6 @@ xna out a mid vss sg13_lv_nmos w={wn} l=0.13u
 xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
 xpa out a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xpb out b vdd vdd sg13_lv_pmos w={wp} l=0.13u
-.ends
-
-.subckt allodet_phases_nand3 a b c out vdd vss
-xna out a mid1 vss sg13_lv_nmos w=0.6u l=0.13u
-xnb mid1 b mid2 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc mid2 c vss vss sg13_lv_nmos w=0.6u l=0.13u
-xpa out a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xpb out b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xpc out c vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends
 
 .subckt allodet_phases_nor a b out vdd vss wn=0.3u wp=1.2u
@@ -39,50 +30,51 @@ xfn q gb x vss sg13_lv_nmos w=0.15u l=0.13u
 xfp q g x vdd sg13_lv_pmos w=0.15u l=0.13u
 .ends
 
-.subckt allodet_phases vdd vss clk run rst_req phi1 phi1_b phi2 phi2_b latch latch_b rst
+.subckt allodet_phases vdd vss clk clock_on phi1_on phi2_on latch_on phi1 phi1_b phi2 phi2_b latch latch_b rst
 
-* local clock, stopped while no request is pending
-* enable rises only while clk may be high and falls only just after a rising edge, so ck
-* gets at most a late rising edge or a short high pulse that no phase can follow
-xidle run rst_req idle vdd vss allodet_phases_nor
-xrise_b active_rise active_rise_b vdd vss allodet_phases_inv
-xenable idle active_fall_b active_rise_b clock_on vdd vss allodet_phases_nand3
+* local clock, running only while the control enables it
+* clock_on changes just after a rising edge, so ck can start late in a high half or end in a runt,
+* and no gate moves across either
 xgate clk clock_on ck_b vdd vss allodet_phases_nand
-xck ck_b ck vdd vss allodet_phases_inv wn=0.5u wp=1u
+xck ck_b ck vdd vss allodet_phases_inv wn=0.5u wp=1u         $ six latch clock gates and the loop
 
-* requests, sampled on the falling edge and again on the rising one
-* active_fall changes only at falling edges, so it gates phi1 cleanly;
-* active_rise and run_rise change only at rising edges, so they gate the low-half phases
-xla1 idle active_master ck ck_b vdd vss allodet_phases_latch
-xla2 active_master active_fall_b ck_b ck vdd vss allodet_phases_latch
-xla3 active_fall_b active_rise ck ck_b vdd vss allodet_phases_latch
-xlr1 run run_master_b ck ck_b vdd vss allodet_phases_latch
-xlr2 run_master_b run_fall ck_b ck vdd vss allodet_phases_latch
-xlr3 run_fall rst ck ck_b vdd vss allodet_phases_latch wn=0.6u wp=1.2u
-xrun_rise rst run_rise vdd vss allodet_phases_inv
+* gate latches, each open only in the half cycle in which its phases are off
+* the control moves each gate half a cycle before the latch closes, so a quarter cycle of skew
+* between the two clocks neither cuts nor moves a phase
+xhold1 phi1_on phi1_off ck_b ck vdd vss allodet_phases_latch
+xhold2 phi2_on rst ck ck_b vdd vss allodet_phases_latch wn=0.6u wp=1.2u  $ drives rst into four reset switches and the clear
+xhold3 latch_on latch_off ck ck_b vdd vss allodet_phases_latch
 
-* non-overlap
-* each phase starts one long-channel inverter delay after the other one ends
-xhigh ck late_low_b high_b vdd vss allodet_phases_nand
-xlow ck late_high low vdd vss allodet_phases_nor
-xdelay_high high_b late_high vdd vss allodet_phases_inv wn=0.15u wp=0.3u l=8u
-xdelay_low low late_low_b vdd vss allodet_phases_inv wn=0.15u wp=0.3u l=8u
+* phi1, gated in the non-overlap nor
+xphi1_n1 phi1 ck_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xphi1_n2 phi1 late_low vss vss sg13_lv_nmos w=0.6u l=0.13u
+xphi1_n3 phi1 phi1_off vss vss sg13_lv_nmos w=0.6u l=0.13u
+xphi1_p1 phi1_mid1 ck_b vdd vdd sg13_lv_pmos w=2u l=0.13u        $ three in series, together about one 0.7 um device
+xphi1_p2 phi1_mid2 late_low phi1_mid1 vdd sg13_lv_pmos w=2u l=0.13u
+xphi1_p3 phi1 phi1_off phi1_mid2 vdd sg13_lv_pmos w=2u l=0.13u
+xd1 phi1 phi1_b vdd vss allodet_phases_inv wn=0.6u wp=1.2u      $ phi1_b drives s1 and the 4 um pmos of s3
 
-* gated phases and drivers
-* phi1_b drives s1 and the pmos half of s3
-xg1 high_b active_fall_b phi1 vdd vss allodet_phases_nor wn=0.6u wp=2u
-xd1 phi1 phi1_b vdd vss allodet_phases_inv wn=0.6u wp=1.2u
-xg2 low run_rise phi2_b vdd vss allodet_phases_nand
-xd2 phi2_b phi2 vdd vss allodet_phases_inv
-xg3 low active_rise latch_b vdd vss allodet_phases_nand
-xd3 latch_b latch vdd vss allodet_phases_inv wn=0.6u wp=1.2u
+* non-overlap delays
+* only the device that times a gap is long, and at the minimum width, which gives a gap for the least gate
+* area on phi1 and low_b
+xdelay_high_n late_high_b phi1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdelay_high_p late_high_b phi1 vdd vdd sg13_lv_pmos w=0.15u l=6u   $ phi1 to phi2 and latch, 3.9 ns at ff, 0 C, 1.32 V
+xlow ck_b late_high_b low_b vdd vss allodet_phases_nand
+xdelay_low_n late_low low_b vss vss sg13_lv_nmos w=0.15u l=15u   $ phi2 and latch to phi1, 3.9 ns at ff, 0 C, 1.32 V
+xdelay_low_p late_low low_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* low-half phases and drivers
+xg2 low_b rst phi2 vdd vss allodet_phases_nor
+xd2 phi2 phi2_b vdd vss allodet_phases_inv                       $ s2 is a 0.3 um pair
+xg3 low_b latch_off latch vdd vss allodet_phases_nor wn=0.6u wp=2.4u  $ the comparator's 2 um long tail and its clock gates
+xd3 latch latch_b vdd vss allodet_phases_inv
 
 * estimated wiring
 cw_ck_b ck_b vss 2f
 cw_ck ck vss 2f
-cw_high_b high_b vss 2f
-cw_low low vss 2f
-cw_active_fall_b active_fall_b vss 2f
-cw_active_rise active_rise vss 2f
-cw_run_rise run_rise vss 2f
+cw_late_high_b late_high_b vss 2f
+cw_late_low late_low vss 2f
+cw_low_b low_b vss 2f
+cw_phi1_off phi1_off vss 2f
+cw_latch_off latch_off vss 2f
 .ends

@@ -57,7 +57,8 @@ The first false-alarm deck ran its extreme condition, then changed the supply wi
 temperature with ``option temp`` after ``reset``, and ran again. The Icarus simulation inside d_cosim
 cannot be started again within one ngspice process, so the second run had no control logic and no
 conversion. The false-alarm bench is now a command (``allodet/false_alarm.py``) that runs the
-single-conversion deck twice, in two ngspice processes, on the header and netlist that signoff gives.
+single-conversion deck once for each of its five conditions, each in an ngspice process of its own, on the
+header and netlist that signoff gives.
 
 Late decisions at reltol 1e-3
 -----------------------------

@@ -22,10 +22,19 @@ set asynchronous [get_ports {enable trip}]
 set_max_delay 10 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 
-# outputs
-set_output_delay -max [expr 0.2 * $clk_period] -clock clk [get_ports {wake ref_on count[*] valid tamper}]
-set_output_delay -min 0 -clock clk [get_ports {wake ref_on count[*] valid tamper}]
+# status outputs
+set status [get_ports {wake ref_on run rst_req count[*] valid tamper}]
+set_output_delay -max [expr 0.2 * $clk_period] -clock clk $status
+set_output_delay -min 0 -clock clk $status
 
-# the phase generator samples run and rst_req on the falling edge
-set_output_delay -max [expr 0.2 * $clk_period] -clock clk -clock_fall [get_ports {run rst_req}]
-set_output_delay -min 0 -clock clk -clock_fall [get_ports {run rst_req}]
+# phase gates
+# each gate meets a latch in the phase generator that closes at the end of the half cycle
+# after its launch edge. a quarter cycle of skew between this clock and the block's is
+# allowed either way, so a gate must settle a quarter cycle before that edge and may change
+# up to a quarter cycle after the edge before it.
+set skew [expr 0.25 * $clk_period]
+set rising_gates [get_ports {clock_on phi2_on latch_on}]
+set_output_delay -max $skew -clock clk -clock_fall $rising_gates
+set_output_delay -min [expr -$skew] -clock clk -clock_fall $rising_gates
+set_output_delay -max $skew -clock clk [get_ports phi1_on]
+set_output_delay -min [expr -$skew] -clock clk [get_ports phi1_on]

@@ -24,6 +24,10 @@ module allodet_count;
     logic       ref_on;
     logic       run;
     logic       rst_req;
+    logic       clock_on;
+    logic       phi1_on;
+    logic       phi2_on;
+    logic       latch_on;
     logic [8:0] count;
     logic       valid;
     logic       tamper;
@@ -46,6 +50,10 @@ module allodet_count;
         .ref_on,
         .run,
         .rst_req,
+        .clock_on,
+        .phi1_on,
+        .phi2_on,
+        .latch_on,
         .count,
         .valid,
         .tamper
@@ -60,15 +68,15 @@ module allodet_count;
     ) frontend (
         .vdd,
         .clk,
-        .run,
-        .rst_req,
+        .clock_on,
+        .phi1_on,
+        .phi2_on,
+        .latch_on,
         .ref_on,
         .wake,
         .cpin,
         .trip,
-        .vpin,
-        .pin_fault (2'd0),
-        .stale_trip(1'b0)
+        .vpin
     );
 
     initial begin

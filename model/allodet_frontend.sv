@@ -7,83 +7,89 @@ module allodet_frontend #(
     parameter real REF_RATIO = 0.5,
     parameter real OFFSET    = 0.0
 ) (
-    input  real        vdd,
-    input  logic       clk,
-    input  logic       run,
-    input  logic       rst_req,
-    input  logic       ref_on,
-    input  logic       wake,
-    input  real        cpin,
-    output logic       trip,
-    output real        vpin,
-
-    // model-only faults, 0 in normal use
-    input  logic [1:0] pin_fault,
-    input  logic       stale_trip
+    input  real  vdd,
+    input  logic clk,
+    input  logic clock_on,
+    input  logic phi1_on,
+    input  logic phi2_on,
+    input  logic latch_on,
+    input  logic ref_on,
+    input  logic wake,
+    input  real  cpin,
+    output logic trip,
+    output real  vpin
 );
 
-    localparam logic [1:0] PIN_TO_VSS = 2'd1;
-    localparam logic [1:0] PIN_TO_VDD = 2'd2;
+    // each phase acts this long after its clock edge, as the non-overlap delays make it, so
+    // the gate latches and rst have settled when it does
+    localparam realtime GAP = 4.0;
 
-    // phase generator state, idle at power-up
-    logic run_fall    = 1'b0;
-    logic active_fall = 1'b0;
-    logic run_rise    = 1'b0;
-    logic active_rise = 1'b0;
-    logic rst         = 1'b1;
+    logic clock;
+    logic phi1_gate;
+    logic phi2_gate;
+    logic latch_gate;
+    logic rst;
+    logic phi1;
+    logic phi2;
+    logic latch;
 
     // voltages on cp1 and cp2
     real v1 = 0.0;
     real v2 = 0.0;
     real vref;
 
-    initial begin
-        vpin = 0.0;
-        trip = 1'b0;
+    initial vpin = 0.0;
+
+    assign clock = clk && clock_on;
+    assign vref  = ref_on ? REF_RATIO * vdd : 0.0;
+
+    // gate latches, unknown until the clock runs
+    // each latch passes its gate in the half cycle in which the gate changes, so the phases
+    // follow the requests by the control's PHASE_DELAY of one cycle and add no latency
+    always_latch begin
+        if (!clock) phi1_gate = phi1_on;
     end
 
-    assign vref = ref_on ? REF_RATIO * vdd : 0.0;
+    always_latch begin
+        if (clock) begin
+            phi2_gate  = phi2_on;
+            latch_gate = latch_on;
+        end
+    end
 
-    function automatic real pin_level(input real level);
-        if (pin_fault == PIN_TO_VSS) return 0.0;
-        if (pin_fault == PIN_TO_VDD) return vdd;
-        return level;
-    endfunction
+    // phases
+    assign rst = !phi2_gate;
 
-    // clk high: phi1, with the reset switches while rst is high
-    always @(posedge clk) begin
-        run_rise    = run_fall;
-        active_rise = active_fall;
-        rst         = !run_rise;
+    assign #(GAP) phi1  = clock && phi1_gate;
+    assign #(GAP) phi2  = !clock && phi2_gate;
+    assign #(GAP) latch = !clock && latch_gate;
 
-        if (active_fall) v1 = vdd;
+    // reset switches on the pin and cp2, and the comparator's clear
+    // the clear follows rst after the rising edge, so the logic samples the old trip
+    always @(posedge rst) begin
+        vpin = 0.0;
+        v2   = 0.0;
+        trip <= 1'b0;
+    end
 
-        if (rst) begin
-            vpin = pin_level(0.0);
-            v2   = 0.0;
-        end else if (active_fall) begin
-            vpin = pin_level((CP2 * v2 + (cpin + CPAD) * vpin) / (CP2 + cpin + CPAD));
+    // phi1: cp1 to vdd, and cp2 shares with the pin unless rst holds both
+    always @(posedge phi1) begin
+        v1 = vdd;
+        if (!rst) begin
+            vpin = (CP2 * v2 + (cpin + CPAD) * vpin) / (CP2 + cpin + CPAD);
             v2   = vpin;
         end
-
-        // the clear follows rst after the edge, so the logic samples the old trip
-        if (rst) trip <= stale_trip;
     end
 
-    // clk low: phi2 and the comparator's decision on the isolated pin
-    // run and rst_req are sampled here, and rst and phi2 follow them at the next rising edge
-    always @(negedge clk) begin
-        run_fall    = run;
-        active_fall = run || rst_req;
+    // phi2: cp1 shares with cp2
+    always @(posedge phi2) begin
+        v2 = (CP1 * v1 + CP2 * v2) / (CP1 + CP2);
+        v1 = v2;
+    end
 
-        if (run_rise) begin
-            v2 = (CP1 * v1 + CP2 * v2) / (CP1 + CP2);
-            v1 = v2;
-        end
-
-        vpin = pin_level(vpin);
-        if (rst) trip <= stale_trip;
-        else if (active_rise) trip <= (vpin > vref + OFFSET);
+    // latch: the comparator's decision on the isolated pin
+    always @(posedge latch) begin
+        if (!rst) trip <= (vpin > vref + OFFSET);
     end
 
 endmodule

@@ -25,7 +25,7 @@ module allodet_control_tb;
     localparam int WATCHDOG_CYCLES  = 40000;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n;
     logic       enable = 1'b0;
     logic [8:0] baseline = '1;
     logic [5:0] threshold = THRESHOLD;
@@ -34,6 +34,10 @@ module allodet_control_tb;
     logic       ref_on;
     logic       run;
     logic       rst_req;
+    logic       clock_on;
+    logic       phi1_on;
+    logic       phi2_on;
+    logic       latch_on;
     logic [8:0] count;
     logic       valid;
     logic       tamper;
@@ -47,7 +51,20 @@ module allodet_control_tb;
     int         failures = 0;
     int         cycles = 0;
     int         valid_pulses = 0;
+    int         gate_changes = 0;
     logic       trip_at_count_start;
+    logic       sampled_reset;
+    logic       sampled_run;
+    logic       sampled_request;
+
+    // edges that reach the phase generator, and the last change of each gate
+    realtime    rise_time = -1.0;
+    realtime    fall_time = -1.0;
+    realtime    block_rise = -1.0;
+    realtime    block_fall = -1.0;
+    realtime    phi1_changed = -1.0;
+    realtime    phi2_changed = -1.0;
+    realtime    latch_changed = -1.0;
 
     always #125 clk = !clk;
 
@@ -62,6 +79,10 @@ module allodet_control_tb;
         .ref_on,
         .run,
         .rst_req,
+        .clock_on,
+        .phi1_on,
+        .phi2_on,
+        .latch_on,
         .count,
         .valid,
         .tamper
@@ -76,16 +97,34 @@ module allodet_control_tb;
     ) frontend (
         .vdd,
         .clk,
-        .run,
-        .rst_req,
+        .clock_on,
+        .phi1_on,
+        .phi2_on,
+        .latch_on,
         .ref_on,
         .wake,
         .cpin,
         .trip,
-        .vpin,
-        .pin_fault,
-        .stale_trip
+        .vpin
     );
+
+    // pin faults, forced on the model's pin
+    always @(pin_fault) begin
+        case (pin_fault)
+            PIN_TO_VSS: force frontend.vpin = 0.0;
+            PIN_TO_VDD: force frontend.vpin = vdd;
+            default: release frontend.vpin;
+        endcase
+    end
+
+    // stale trip: the comparator's clear is lost, so trip stays high from each reset until the
+    // first decision after it. a released variable keeps its forced value until the model
+    // next assigns it, which is that decision.
+    always @(posedge frontend.rst) begin
+        if (stale_trip) force frontend.trip = 1'b1;
+    end
+
+    always @(negedge frontend.rst) release frontend.trip;
 
     // expected count from the charge-sharing recurrence
     // decision j of COUNT sees the pin after j - 1 transfers, because the first phi1 after the
@@ -160,6 +199,49 @@ module allodet_control_tb;
         check({wake, ref_on, run, rst_req, count, valid, tamper} === 15'd0,
               $sformatf("%s: outputs wake %b ref_on %b run %b rst_req %b count %0d valid %b tamper %b, all expected 0",
                         what, wake, ref_on, run, rst_req, count, valid, tamper));
+        check_gates_reset(what);
+    endtask
+
+    task automatic check_gates_reset(input string what);
+        check({clock_on, phi1_on, phi2_on, latch_on} === 4'b1000,
+              $sformatf("%s: clock_on %b phi1_on %b phi2_on %b latch_on %b, expected 1 0 0 0",
+                        what, clock_on, phi1_on, phi2_on, latch_on));
+    endtask
+
+    // the phase generator with its clock stopped and every latch at its idle value
+    task automatic check_idle(input string what);
+        check({clock_on, phi1_on, phi2_on, latch_on} === 4'b0000,
+              $sformatf("%s: clock_on %b phi1_on %b phi2_on %b latch_on %b, expected 0",
+                        what, clock_on, phi1_on, phi2_on, latch_on));
+        check_phases_idle(what);
+    endtask
+
+    task automatic check_phases_idle(input string what);
+        check({frontend.rst, frontend.phi1, frontend.phi2, frontend.latch} === 4'b1000,
+              $sformatf("%s: model rst %b phi1 %b phi2 %b latch %b, expected 1 0 0 0", what,
+                        frontend.rst, frontend.phi1, frontend.phi2, frontend.latch));
+        check(trip === 1'b0 && frontend.vpin == 0.0,
+              $sformatf("%s: model trip %b pin %.3f V, expected 0 and 0", what, trip, frontend.vpin));
+    endtask
+
+    // each gate must be followed by the closing edge of its latch in the block, and the clock
+    // then stays stopped
+    task automatic check_clock_stop(input string what);
+        realtime last_gate;
+        realtime stopped_rise;
+        realtime stopped_fall;
+        last_gate = phi1_changed;
+        if (phi2_changed > last_gate) last_gate = phi2_changed;
+        if (latch_changed > last_gate) last_gate = latch_changed;
+        check(block_rise > last_gate && block_fall > last_gate,
+              $sformatf("%s: last gate change at %0t, last clock edges in the block at %0t (rising) and %0t (falling)",
+                        what, last_gate, block_rise, block_fall));
+        stopped_rise = block_rise;
+        stopped_fall = block_fall;
+        cycles_wait(20);
+        check(block_rise == stopped_rise && block_fall == stopped_fall,
+              $sformatf("%s: the block's clock ran while idle", what));
+        check_idle($sformatf("%s, 20 cycles later", what));
     endtask
 
     task automatic check_wake(input string what);
@@ -174,6 +256,7 @@ module allodet_control_tb;
         check(wake === 1'b1 && ref_on === 1'b1, $sformatf("%s: no wake within 8 cycles of enable", what));
         woken = 0;
         while (wake === 1'b1 && woken <= WAKE_CYCLES) begin
+            if (woken % 16 == 0) check_idle($sformatf("%s: wake cycle %0d", what, woken));
             @(posedge clk);
             #1;
             woken++;
@@ -181,6 +264,7 @@ module allodet_control_tb;
         check(woken == WAKE_CYCLES, $sformatf("%s: wake high for %0d cycles, expected %0d", what, woken, WAKE_CYCLES));
         check(rst_req === 1'b1 && ref_on === 1'b1 && run === 1'b0,
               $sformatf("%s: after wake rst_req %b ref_on %b run %b, expected 1 1 0", what, rst_req, ref_on, run));
+        check(clock_on === 1'b1, $sformatf("%s: clock_on %b with the first request, expected 1", what, clock_on));
     endtask
 
     task automatic wait_count_start();
@@ -222,6 +306,61 @@ module allodet_control_tb;
 
     always @(posedge run) trip_at_count_start = trip;
 
+    // gate timing: phi1_on moves on falling edges, the others on rising edges, or with rst_n
+    // clock_on is read as it stands at each edge, as the block's clock gate sees it
+    always @(posedge clk) rise_time = $realtime;
+    always @(negedge clk) fall_time = $realtime;
+
+    always @(clk) begin
+        if (clock_on === 1'b1) begin
+            if (clk) block_rise = $realtime;
+            else block_fall = $realtime;
+        end
+    end
+
+    task automatic check_gate_edge(input string name, input logic rising);
+        gate_changes++;
+        if (rst_n === 1'b1)
+            check($realtime == (rising ? rise_time : fall_time),
+                  $sformatf("%s changed at %0t, not on a %s edge", name, $realtime, rising ? "rising" : "falling"));
+    endtask
+
+    always @(phi1_on) begin
+        phi1_changed = $realtime;
+        check_gate_edge("phi1_on", 1'b0);
+    end
+
+    always @(phi2_on) begin
+        phi2_changed = $realtime;
+        check_gate_edge("phi2_on", 1'b1);
+    end
+
+    always @(latch_on) begin
+        latch_changed = $realtime;
+        check_gate_edge("latch_on", 1'b1);
+    end
+
+    always @(clock_on) check_gate_edge("clock_on", 1'b1);
+
+    // gates against the requests at the edge before
+    always @(posedge clk) begin
+        sampled_reset   = rst_n;
+        sampled_run     = run;
+        sampled_request = run || rst_req;
+        #1;
+        if (sampled_reset === 1'b1 && rst_n === 1'b1)
+            check(phi2_on === sampled_run && latch_on === sampled_request,
+                  $sformatf("phi2_on %b latch_on %b after run %b rst_req %b at %0t", phi2_on, latch_on, sampled_run,
+                            sampled_request && !sampled_run, $realtime));
+    end
+
+    always @(negedge clk) begin
+        #1;
+        if (rst_n === 1'b1)
+            check(phi1_on === (run || rst_req),
+                  $sformatf("phi1_on %b after run %b rst_req %b at %0t", phi1_on, run, rst_req, $realtime));
+    end
+
     initial begin
         int c9;
         int c10;
@@ -243,12 +382,28 @@ module allodet_control_tb;
               $sformatf("expected count %0d at 10 pF is not near the first-order %.1f", c10, first_order_count(PIN)));
         check(c11 - c10 > THRESHOLD, $sformatf("probe moves the count by %0d, not above the threshold", c11 - c10));
 
-        // reset, enable low
-        cycles_wait(4);
+        // power-up, with the model's gate latches unknown until its clock runs
+        rst_n = 1'b0;
+        #1;
+        check_gates_reset("as rst_n falls");
+        check({frontend.phi2_gate, frontend.latch_gate, frontend.rst, trip} === 4'bxxxx,
+              "the model's latches and trip are not unknown at power-up");
+        repeat (4) begin
+            @(posedge clk);
+            #1;
+            check_gates_reset("in reset, after a rising edge");
+            @(negedge clk);
+            #1;
+            check_gates_reset("in reset, after a falling edge");
+        end
         check_outputs_reset("in reset");
+        check_phases_idle("in reset");
+
+        // enable low
         rst_n = 1'b1;
         cycles_wait(4);
-        check_outputs_reset("enable low");
+        check({wake, ref_on, run, rst_req, count, valid, tamper} === 15'd0, "enable low: status outputs not 0");
+        check_idle("enable low");
 
         // wake and enrolment
         enable = 1'b1;
@@ -292,11 +447,13 @@ module allodet_control_tb;
         wait_count_start();
         cycles_wait(40);
         pulses = valid_pulses;
+        check(run === 1'b1, "enable dropped outside COUNT");
         enable = 1'b0;
         cycles_wait(4);
         check({wake, ref_on, run, rst_req} === 4'b0000,
               $sformatf("enable low: wake %b ref_on %b run %b rst_req %b, expected 0", wake, ref_on, run, rst_req));
-        cycles_wait(20);
+        cycles_wait(4);
+        check_clock_stop("enable dropped in COUNT");
         check(count == c11 && tamper === 1'b1,
               $sformatf("enable low: count %0d tamper %b, expected the last %0d and 1", count, tamper, c11));
         check(valid_pulses == pulses, "valid pulsed while the conversion was dropped");
@@ -314,6 +471,7 @@ module allodet_control_tb;
         check_outputs_reset("rst_n asserted mid-run");
         cycles_wait(3);
         check_outputs_reset("rst_n held");
+        check_phases_idle("rst_n held");
         rst_n = 1'b1;
         check_wake("after rst_n");
         convert("first conversion after rst_n", PIN, PIN_OK, c10, 1'b0, counted);
@@ -325,6 +483,8 @@ module allodet_control_tb;
             check(counted == previous, $sformatf("back to back %0d: count %0d after %0d", k + 1, counted, previous));
             previous = counted;
         end
+
+        check(gate_changes > 0, "no gate change seen by the timing monitor");
 
         $display("failures = %0d", failures);
         $finish;

@@ -6,7 +6,7 @@ module allodet_reset_tb;
     localparam int ROUNDS       = 3;
     localparam int RESET_CYCLES = 3;
     localparam int RUN_CYCLES   = 700;
-    localparam int OUTPUT_BITS  = 15;
+    localparam int OUTPUT_BITS  = 19;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -18,6 +18,10 @@ module allodet_reset_tb;
     logic       ref_on;
     logic       run;
     logic       rst_req;
+    logic       clock_on;
+    logic       phi1_on;
+    logic       phi2_on;
+    logic       latch_on;
     logic [8:0] count;
     logic       valid;
     logic       tamper;
@@ -27,7 +31,7 @@ module allodet_reset_tb;
     int                     seed = SEED;
     int                     found;
 
-    assign outputs = {wake, ref_on, run, rst_req, count, valid, tamper};
+    assign outputs = {wake, ref_on, run, rst_req, clock_on, phi1_on, phi2_on, latch_on, count, valid, tamper};
 
     always #125 clk = !clk;
 
@@ -42,6 +46,10 @@ module allodet_reset_tb;
         .ref_on,
         .run,
         .rst_req,
+        .clock_on,
+        .phi1_on,
+        .phi2_on,
+        .latch_on,
         .count,
         .valid,
         .tamper
@@ -50,10 +58,14 @@ module allodet_reset_tb;
     // bit_index counts from tamper, the last of the outputs
     function automatic string output_name(input int bit_index);
         case (bit_index)
-            14: return "wake";
-            13: return "ref_on";
-            12: return "run";
-            11: return "rst_req";
+            18: return "wake";
+            17: return "ref_on";
+            16: return "run";
+            15: return "rst_req";
+            14: return "clock_on";
+            13: return "phi1_on";
+            12: return "phi2_on";
+            11: return "latch_on";
             1: return "valid";
             0: return "tamper";
             default: return $sformatf("count[%0d]", bit_index - 2);

@@ -7,7 +7,10 @@ module allodet_soc (
     input  logic       trip,
     output logic       wake,
     output logic       ref_on,
-    output logic       run,
+    output logic       clock_on,
+    output logic       phi1_on,
+    output logic       phi2_on,
+    output logic       latch_on,
     output logic       rst_req,
     output logic [8:0] count,
     output logic       valid,
@@ -19,6 +22,7 @@ module allodet_soc (
 
     logic [8:0] baseline;
     logic       enrolled;
+    logic       run;
 
     // baseline resets to all ones, so the enrolment conversion can flag only an overflow
     always_ff @(posedge clk or negedge rst_n) begin
@@ -48,6 +52,10 @@ module allodet_soc (
         .ref_on,
         .run,
         .rst_req,
+        .clock_on,
+        .phi1_on,
+        .phi2_on,
+        .latch_on,
         .count,
         .valid,
         .tamper
