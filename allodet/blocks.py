@@ -156,3 +156,44 @@ def transfer_figures(corner_path, nominal_path, vdd):
         "gap_ns": everything.min() * 1e9,
         "gap_widest_ns": everything.max() * 1e9,
     }
+
+
+def transistors(netlist, cell):
+    """MOS devices in a cell of a SPICE netlist, its subcircuit instances expanded.
+
+    A subcircuit that the netlist does not define, or an instance with m= on it, fails the count.
+    """
+    bodies = {}
+    current = None
+    for raw in netlist.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = words[1]
+            bodies[current] = []
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            bodies[current].append(words)
+
+    def count(name, seen):
+        if name not in bodies:
+            raise TableError(f"no subcircuit {name} in the netlist")
+        if name in seen:
+            raise TableError(f"subcircuit {name} instantiates itself")
+        total = 0
+        for words in bodies[name]:
+            if not words[0].startswith("x"):
+                continue
+            if any(word.startswith("m=") for word in words):
+                raise TableError(f"{words[0]} in {name} carries m=")
+            model = next((word for word in reversed(words) if "=" not in word), None)
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"):
+                total += 1
+            else:
+                total += count(model, seen | {name})
+        return total
+
+    return count(cell.lower(), frozenset())

@@ -5,8 +5,12 @@ The plan was reviewed before design work by reading and hand arithmetic only. Ea
 case that fails, its severity, the fix taken into the design, and the test or run that covers it. A second
 reading of the plan added the case S1. The first circuit was then reviewed as netlists, benches and CI
 logs, with one conversion profiled, which gave the cases F1 to F5, and the next pieces of work were read
-against the specification, which gave V1 to V5. Every covering test or run is built. Where it shows a
-figure unmet, the row says so and the item stands in ``signoff/pending``.
+against the specification, which gave V1 to V5. The built specification was then reviewed as a whole,
+with CI restricted to two cores, which gave G1 to G7, and the plan for the lighter phase generator was read
+for faults between its parts, which gave H1 to H4. G2, G3, G5 and G6 are taken up by later work (the
+reference and phase generator drawn, window mode, margin on wake), which builds their tests. Every other
+covering test or run is built. Where it shows a figure unmet, the row says so and the item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +76,8 @@ figure unmet, the row says so and the item stands in ``signoff/pending``.
    * - R7
      - The CI plan assumed a minute for a whole-circuit run that may take several times that.
      - serious
-     - ``false_alarm`` takes the row's conditions, one run for each, side by side. One whole-circuit run
-       is timed and the CI plan is redone from it.
+     - ``false_alarm`` converts the corner's five conditions in one bench run, side by side. One
+       whole-circuit run is timed and the CI plan is redone from it.
      - The timed runs and the CI time in the README (wall time and core-minutes of the final CI run).
    * - R8
      - At ff with bcs capacitors an 11 pF pin needs about 196 counts, so a fixed 60 us run gives no
@@ -169,3 +173,88 @@ figure unmet, the row says so and the item stands in ``signoff/pending``.
      - minor
      - The figure ends at the fall of ``rst`` that starts the first transfer.
      - ``wake`` bench (``allodet.measure.released`` and its test).
+   * - G1
+     - CI took 142.2 core-minutes and 4357 s on two cores of a machine whose machine-speed figure is 52 s,
+       about 125 minutes on a machine at half that speed, over CI's 120. Half of every whole-circuit run's
+       transistors were the phase generator and 28 were kit buffers of the bench.
+     - serious
+     - The phase generator has 58 transistors in place of 98, the whole-circuit harness simulates no kit
+       buffer, and the false-alarm row converts 15 times in place of 24 (G7). CI is judged on two cores
+       against the same day's machine-speed figure, at most 60 seconds of CI for each of its seconds.
+     - The two-core CI run recorded in the README with its machine-speed figure and ratio, and
+       ``ci_time`` in ``signoff/pending`` while the ratio is over 60.
+   * - G2
+     - The reference and the phase generator are schematics with estimated wire loads, and their planted
+       faults would stop being simulated once they are drawn.
+     - serious
+     - Both blocks drawn by layout scripts, with their faults moved into the scripts (later work).
+     - Built by that work: DRC, LVS and one row on each block in ``signoff/core.toml``.
+   * - G3
+     - A pin that loses capacitance (a cut trace, a lifted bond, an open pin at about 10 counts) never
+       raises TAMPER.
+     - serious
+     - A static ``window`` input that adds the lower bound (later work).
+     - Built by that work: window cases in the logic bench, a planted fault on the lower compare, and a
+       whole-circuit run with an open pin.
+   * - G4
+     - ``pin_fault`` and ``stale_trip`` were ports of the real-number model, a view that an SoC team takes
+       for its own benches.
+     - minor
+     - The model has the analog side's ports alone. The logic bench forces the pin faults on the model's
+       pin voltage and holds ``trip`` high from each rise of ``rst`` for the stale-decision case.
+     - The logic bench (row ``logic_bench``) with every earlier case kept.
+   * - G5
+     - ``wake`` has 10% of margin at ss, 0 C, 1.08 V, set by the 64 cycles of WAKE.
+     - minor
+     - WAKE set from the drawn reference's settling (later work).
+     - Built by that work: the wake bench and the wake bench on three mismatch seeds.
+   * - G6
+     - The reference's discharge device is 1 um long for low leakage, but the kit's halo implants make a
+       longer thin-oxide channel leak more.
+     - minor
+     - Sized from a measured leakage before the reference is drawn (later work).
+     - Built by that work.
+   * - G7
+     - The false-alarm bench ran once for each extreme and converted the corner's nominal count again each
+       time, 24 whole-circuit conversions and half of CI.
+     - serious
+     - The row is relocked as one bench run a corner. ``allodet/false_alarm.py`` converts at 1.2 V and
+       27 C and at the four extremes, side by side on the cores the bench may use, and prints each count
+       under its condition's name and the largest shift.
+     - Row ``false_alarm``, whose five counts at each corner are in the report, and
+       ``tests/test_false_alarm.py``.
+   * - H1
+     - With the requests re-timed in the logic, a gate that changes at the closing edge of the block's
+       latch moves the first phi2 by half a cycle under a nanosecond of clock skew.
+     - serious
+     - phi1's gate comes from a falling-edge register through a latch open while the clock is low, and the
+       gates of phi2 and ``latch`` from rising-edge registers through latches open while it is high, so
+       each gate changes half a cycle from its latch's closing edge. The latency from request to phase is
+       ``PHASE_DELAY`` in the RTL and follows from the gate latches in the model.
+     - ``make skew``, the whole circuit at tt with the logic's clock a quarter cycle early and late
+       (counts and narrowest phases in the datasheet), the logic bench's gate-timing monitors, and the
+       flow's output constraints, which allow a quarter cycle of skew.
+   * - H2
+     - With the block's clock stopped while idle, its latches keep what they last held, so at power-up or
+       after ``enable`` drops ``rst`` can stay low and phi2 and ``latch`` high.
+     - serious
+     - ``clock_on`` from the control enables the block's clock. It is set while ``rst_n`` is low and with
+       the first request, and cleared one cycle after the gates fall, so every latch is written to its
+       idle value before the clock stops.
+     - The logic bench's power-up and enable-drop cases, and ``make idle``, the phase generator from every
+       gate latched on at power-up and after ``enable`` drops in COUNT at each corner (datasheet).
+   * - H3
+     - The phase generator's energy is in its delay inverters, whose two 8 um long devices load the clock
+       path every cycle.
+     - serious
+     - Only the device that times a gap is long, at the minimum width. The rest of the block's energy is
+       in the phase loads and in the slow edges of the delays, so the block stays over its 50 pJ budget
+       (``signoff/pending``, with the attempts in ``doc/failures.rst``).
+     - ``make energy`` (datasheet) and row ``non_overlap`` at every extreme.
+   * - H4
+     - Removing the six latches alone leaves 50 transistors, and three switched-feedback latches bring the
+       block to 74.
+     - serious
+     - The clock enable from the control removes the idle logic, and phi1's gate is folded into the
+       non-overlap nor: 58 transistors.
+     - ``tests/test_blocks.py``, which counts the block's transistors (at most 60).

@@ -253,3 +253,35 @@ def test_reference_figures_have_their_signs(tmp_path):
     found = mismatch.reference(*stub_run(tmp_path, ratio=1.5e-3, boost=-2e-3))
     assert found["ratio_error_mv"] == pytest.approx(1.5, abs=1e-3)
     assert found["release_step_mv"] == pytest.approx(2.0, abs=1e-3)
+
+
+# transistor count of the phase generator
+
+def test_phase_generator_has_at_most_sixty_transistors():
+    text = (Path(__file__).resolve().parent.parent / "blocks/allodet_phases.sp").read_text()
+    assert blocks.transistors(text, "allodet_phases") <= 60
+
+
+def test_transistor_count_expands_instances():
+    text = """.subckt inv a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+.ends
+.subckt top a y vdd vss
+xone a b vdd vss inv
+xtwo b y vdd vss inv $ second stage
+cw b vss 2f
+.ends
+"""
+    assert blocks.transistors(text, "top") == 4
+
+
+def test_transistor_count_refuses_an_unknown_cell():
+    with pytest.raises(TableError, match="no subcircuit"):
+        blocks.transistors(".subckt top a\nxone a missing\n.ends\n", "top")
+
+
+def test_transistor_count_refuses_m():
+    text = ".subckt inv a\nxn a a 0 0 sg13_lv_nmos w=1u l=0.13u\n.ends\n.subckt top a\nxone a inv m=2\n.ends\n"
+    with pytest.raises(TableError, match="m="):
+        blocks.transistors(text, "top")
