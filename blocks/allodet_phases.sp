@@ -49,18 +49,18 @@ xhold3 latch_on latch_off ck ck_b vdd vss allodet_phases_latch
 * late_low has no pull-down here: phi1 is held low by ck_b or phi1_off except in the gap after ck
 * rises, where it floats low until late_low has fallen, so the slow edge of late_low meets no
 * opposing device and draws no crossover current
-xphi1_n1 phi1 ck_b vss vss sg13_lv_nmos w=0.45u l=0.13u
-xphi1_n3 phi1 phi1_off vss vss sg13_lv_nmos w=0.45u l=0.13u
-xphi1_p1 phi1_mid1 ck_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u        $ three in series, phi1 rises in 1.9 ns at tt (10 to 90 %) as late_low falls
-xphi1_p2 phi1_mid2 late_low phi1_mid1 vdd sg13_lv_pmos w=1.5u l=0.13u
-xphi1_p3 phi1 phi1_off phi1_mid2 vdd sg13_lv_pmos w=1.5u l=0.13u
-xd1 phi1 phi1_b vdd vss allodet_phases_inv wn=0.6u wp=1.2u      $ phi1_b drives s1 and the 4 um pmos of s3
+xphi1_n1 phi1 ck_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xphi1_n3 phi1 phi1_off vss vss sg13_lv_nmos w=0.3u l=0.13u
+xphi1_p1 phi1_mid1 ck_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u        $ three in series; phi1 rises in 2.1 ns at tt (10 to 90 %) as late_low falls
+xphi1_p2 phi1_mid2 late_low phi1_mid1 vdd sg13_lv_pmos w=1.2u l=0.13u
+xphi1_p3 phi1 phi1_off phi1_mid2 vdd sg13_lv_pmos w=1.2u l=0.13u
+xd1 phi1 phi1_b vdd vss allodet_phases_inv wn=0.45u wp=0.9u      $ phi1_b drives s1 and the 4 um pmos of s3
 
 * non-overlap delays
 * Each gap is timed by one long device whose gate is tied on, in series with a minimum switch at
 * the rail. The switching nodes then carry no long gate, and the long channel stays on its
-* output side, where its charge moves with the delayed node alone. This drew a sixth less energy
-* than a long switching device at the same gaps.
+* output side, where its charge moves with the delayed node alone. In a bench of the block at tt this
+* drew 13 % less energy a cycle than a long switching device at about the same gaps.
 xdelay_high_n late_high_b phi1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xdelay_high_p high_mid phi1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xdelay_high_r late_high_b vss high_mid vdd sg13_lv_pmos w=0.15u l=9u  $ phi1 to phi2 and latch, 3.6 ns at ff, 0 C, 1.32 V
@@ -73,12 +73,12 @@ xlow_p low_b ck_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 xdelay_low_p late_low low_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xdelay_low_n low_mid2 low_b vss vss sg13_lv_nmos w=0.15u l=0.13u
-xdelay_low_r late_low vdd low_mid2 vss sg13_lv_nmos w=0.15u l=22u  $ phi2 and latch to phi1, 3.5 ns at ff, 0 C, 1.32 V
+xdelay_low_r late_low vdd low_mid2 vss sg13_lv_nmos w=0.15u l=24u  $ phi2 and latch to phi1, 3.7 ns at ff, 0 C, 1.32 V
 
 * low-half phases and drivers
 xg2 low_b rst phi2 vdd vss allodet_phases_nor
 xd2 phi2 phi2_b vdd vss allodet_phases_inv                       $ s2 is a 0.3 um pair
-xg3 low_b latch_off latch vdd vss allodet_phases_nor wn=0.45u wp=1.8u  $ the comparator's 2 um long tail and its clock gates
+xg3 low_b latch_off latch vdd vss allodet_phases_nor wn=0.3u wp=1.5u  $ the comparator's 2 um long tail and its clock gates
 xd3 latch latch_b vdd vss allodet_phases_inv
 
 * estimated wiring

@@ -19,10 +19,11 @@ ends there or at 511. ``count`` is then updated, ``valid`` is asserted for one c
 becomes (count >= baseline + threshold) or overflow. A drop of ``enable`` ends the conversion at once, and
 ``count`` and ``tamper`` keep their values.
 
-The first conversion starts 66 cycles (16.5 us) after ``enable``. The phase generator samples ``run`` and
-``rst_req`` on falling clock edges, and again on rising ones for the phases of the low half, so no phase
-is ever cut short. Its local clock stops while neither request is pending and both sampled requests are
-low, so the phase generator draws no switching power before the first reset.
+The first conversion starts 66 cycles (16.5 us) after ``enable``. The control logic drives the phase
+generator with one gate for phi1, one for phi2 and ``rst``, one for the comparator's ``latch``, and a
+clock enable. The phase generator takes each gate through a latch that is open only in the half cycle in
+which the phases it gates are off, and runs its clock only while the enable is high, so it draws no
+switching power while the detector is off and holds every phase off with ``rst`` high.
 
 Only a rise in capacitance is flagged. A count below the baseline, as from a pin that loses capacitance or
 an open pin (about 10 counts), never raises ``tamper``. A pin shorted to ground never reaches vref, so the
@@ -113,8 +114,9 @@ Real-number model
 -----------------
 
 ``model/allodet_frontend.sv`` has the ports of the analog side, with the pin's capacitance as a real
-input. It follows the phase generator's timing (requests sampled on the falling edge, rst and phi2 from
-the next rising edge) and applies one charge-sharing step on each phase. In phi1 Cp1 is recharged to VDD
+input. It models the phase generator as built (the gated clock, the three gate latches, and ``rst`` from
+the latched phi2 gate), so the phases follow the control's gates with no latency of their own, and it
+applies one charge-sharing step on each phase. In phi1 Cp1 is recharged to VDD
 and Cp2 shares with the pin, v = (Cp2 v2 + (Cpin + Cpad) vpin) / (Cp2 + Cpin + Cpad). In phi2 Cp1 shares
 with Cp2, v2 = (Cp1 VDD + Cp2 v2) / (Cp1 + Cp2), and the comparator sets ``trip`` when the isolated pin
 is above REF_RATIO VDD + OFFSET. Reset grounds the pin and Cp2. The headroom then shrinks by
@@ -225,9 +227,13 @@ Control logic
 ``rtl/allodet_control.sv`` is synthesised with sg13g2_stdcell. Its testbench ``tb/allodet_control_tb.sv``
 runs it with the model in Icarus and counts failed checks: enrolment of a baseline at 10 pF, a 1 pF probe
 that raises ``tamper``, the threshold at baseline plus threshold minus one and exactly, a 1 pF drop that
-must not raise ``tamper``, the open, grounded and supply-shorted pin, ``trip`` held high by the model
-through RESET, ``enable`` dropped mid-conversion and raised again, ``rst_n`` asserted mid-run, and
-back-to-back conversions. The expected counts come from the model's recurrence. The reset test
+must not raise ``tamper``, the open, grounded and supply-shorted pin, ``trip`` held high through RESET,
+``enable`` dropped mid-conversion and raised again, ``enable`` dropped in COUNT with every gate and
+``clock_on`` idle afterwards and the block's latches written first, power-up with the model's latches
+unknown, ``rst_n`` asserted mid-run, and back-to-back conversions. Monitors check on every edge that
+``phi1_on`` changes only on falling edges and the other gates only on rising ones, and that each gate
+equals its request one edge earlier. The bench injects the pin faults by forcing the model's pin voltage
+and the stale decision by forcing its ``trip``, so the model carries no test ports. The expected counts come from the model's recurrence. The reset test
 ``tb/allodet_reset_tb.sv`` starts with every input unknown and then drives seeded random inputs for three
 rounds of 700 cycles, and counts output bits that are x or z after reset. Icarus takes the ``default``
 branch for an unknown state, so a missing reset on a register that is rewritten before it reaches an
@@ -236,7 +242,9 @@ output is not seen by this test.
 ``flow/run.sh`` runs the stock OpenROAD flow of the PDK platform to detailed routing (no fill, no final
 stage) at 40% core utilisation, with repair at the slow and fast Liberty corners, and times the routed
 design at both corners on RCX parasitics with 5% early and late derates in the SDC. clk is constrained to
-250 ns, ``run`` and ``rst_req`` to the falling edge where the phase generator samples them, and
+250 ns, each phase gate to the half cycle in which the phase generator's latch takes it with a quarter
+cycle of clock skew either way (``clock_on``, ``phi2_on`` and ``latch_on`` within 62.5 ns of the rising
+edge, ``phi1_on`` within 62.5 ns of the falling edge), and
 ``enable`` and ``trip`` are asynchronous and bounded by a 10 ns maximum delay. One nominal extraction
 serves both corners.
 
