@@ -36,49 +36,37 @@ xfp q g x vdd sg13_lv_pmos w=0.15u l=0.13u
 * clock_on changes just after a rising edge, so ck can start late in a high half or end in a runt,
 * and no gate moves across either
 xgate clk clock_on ck_b vdd vss allodet_phases_nand
-xck ck_b ck vdd vss allodet_phases_inv
+xck ck_b ck vdd vss allodet_phases_inv wn=0.5u wp=1u         $ six latch clock gates and the loop
 
 * gate latches, each open only in the half cycle in which its phases are off
 * the control moves each gate half a cycle before the latch closes, so a quarter cycle of skew
 * between the two clocks neither cuts nor moves a phase
 xhold1 phi1_on phi1_off ck_b ck vdd vss allodet_phases_latch
-xhold2 phi2_on rst ck ck_b vdd vss allodet_phases_latch wn=0.6u wp=1.2u  $ rst drives four reset switches and the clear
+xhold2 phi2_on rst ck ck_b vdd vss allodet_phases_latch wn=0.6u wp=1.2u  $ drives rst into four reset switches and the clear
 xhold3 latch_on latch_off ck ck_b vdd vss allodet_phases_latch
 
 * phi1, gated in the non-overlap nor
-* late_low has no pull-down here: phi1 is held low by ck_b or phi1_off except in the gap after ck
-* rises, where it floats low until late_low has fallen, so the slow edge of late_low meets no
-* opposing device and draws no crossover current
-xphi1_n1 phi1 ck_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xphi1_n3 phi1 phi1_off vss vss sg13_lv_nmos w=0.3u l=0.13u
-xphi1_p1 phi1_mid1 ck_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u        $ three in series; phi1 rises in 2.1 ns at tt (10 to 90 %) as late_low falls
-xphi1_p2 phi1_mid2 late_low phi1_mid1 vdd sg13_lv_pmos w=1.2u l=0.13u
-xphi1_p3 phi1 phi1_off phi1_mid2 vdd sg13_lv_pmos w=1.2u l=0.13u
-xd1 phi1 phi1_b vdd vss allodet_phases_inv wn=0.45u wp=0.9u      $ phi1_b drives s1 and the 4 um pmos of s3
+xphi1_n1 phi1 ck_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xphi1_n2 phi1 late_low vss vss sg13_lv_nmos w=0.6u l=0.13u
+xphi1_n3 phi1 phi1_off vss vss sg13_lv_nmos w=0.6u l=0.13u
+xphi1_p1 phi1_mid1 ck_b vdd vdd sg13_lv_pmos w=2u l=0.13u        $ three in series, together about one 0.7 um device into phi1
+xphi1_p2 phi1_mid2 late_low phi1_mid1 vdd sg13_lv_pmos w=2u l=0.13u
+xphi1_p3 phi1 phi1_off phi1_mid2 vdd sg13_lv_pmos w=2u l=0.13u
+xd1 phi1 phi1_b vdd vss allodet_phases_inv wn=0.6u wp=1.2u      $ phi1_b drives s1 and the 4 um pmos of s3
 
 * non-overlap delays
-* Each gap is timed by one long device whose gate is tied on, in series with a minimum switch at
-* the rail. The switching nodes then carry no long gate, and the long channel stays on its
-* output side, where its charge moves with the delayed node alone. In a bench of the block at tt this
-* drew 13 % less energy a cycle than a long switching device at about the same gaps.
+* only the device that times a gap is long, and at the minimum width, which gives a gap for the least gate
+* area on phi1 and low_b
 xdelay_high_n late_high_b phi1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xdelay_high_p high_mid phi1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xdelay_high_r late_high_b vss high_mid vdd sg13_lv_pmos w=0.15u l=9u  $ phi1 to phi2 and latch, 3.6 ns at ff, 0 C, 1.32 V
-
-* low_b: the nand of ck_b and late_high_b without the pmos of late_high_b, for the same reason as
-* phi1; low_b floats high only in the gap after ck falls
-xlow_n1 low_b ck_b low_mid vss sg13_lv_nmos w=0.6u l=0.13u
-xlow_n2 low_mid late_high_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-xlow_p low_b ck_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-
+xdelay_high_p late_high_b phi1 vdd vdd sg13_lv_pmos w=0.15u l=6u   $ phi1 to phi2 and latch, 3.9 ns at ff, 0 C, 1.32 V
+xlow ck_b late_high_b low_b vdd vss allodet_phases_nand
+xdelay_low_n late_low low_b vss vss sg13_lv_nmos w=0.15u l=15u   $ phi2 and latch to phi1, 3.9 ns at ff, 0 C, 1.32 V
 xdelay_low_p late_low low_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xdelay_low_n low_mid2 low_b vss vss sg13_lv_nmos w=0.15u l=0.13u
-xdelay_low_r late_low vdd low_mid2 vss sg13_lv_nmos w=0.15u l=24u  $ phi2 and latch to phi1, 3.7 ns at ff, 0 C, 1.32 V
 
 * low-half phases and drivers
 xg2 low_b rst phi2 vdd vss allodet_phases_nor
 xd2 phi2 phi2_b vdd vss allodet_phases_inv                       $ s2 is a 0.3 um pair
-xg3 low_b latch_off latch vdd vss allodet_phases_nor wn=0.3u wp=1.5u  $ the comparator's 2 um long tail and its clock gates
+xg3 low_b latch_off latch vdd vss allodet_phases_nor wn=0.6u wp=2.4u  $ the comparator's 2 um long tail and its clock gates
 xd3 latch latch_b vdd vss allodet_phases_inv
 
 * estimated wiring

@@ -108,7 +108,9 @@ wrong way by several millivolts, moving a count by up to 4 (failure notes, "Comp
 inside one time step"). The whole-circuit harness therefore carries a decision probe that makes the
 step control follow the latch once the pin is within 10% of vref. Side by side with a tenfold tighter
 charge tolerance on the single-conversion deck (2026-12-23, extracted core), it gave the same counts:
-160 at tt, 147 at ss and 174 at ff.
+160 at tt, 147 at ss and 174 at ff. For the same reason the harness copies ``trip`` and ``rst`` into
+probes that load nothing, since without them the solver could flip the comparator's output latch within
+one step (failure notes, "Comparator output latch flipped inside one time step").
 
 Real-number model
 -----------------
@@ -248,10 +250,65 @@ edge, ``phi1_on`` within 62.5 ns of the falling edge), and
 ``enable`` and ``trip`` are asynchronous and bounded by a 10 ns maximum delay. One nominal extraction
 serves both corners.
 
+Phase generator
+---------------
+
+The control logic re-times the requests onto the clock edges, and the phase generator keeps one latch for
+each gate. Each gate changes half a cycle away from the edge at which its latch closes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Control output
+     - Register
+     - Value
+     - Latch in the phase generator
+   * - ``clock_on``
+     - rising edge, set while ``rst_n`` is low
+     - set with the first reset request, cleared one cycle after the gates fall
+     - none, it gates clk
+   * - ``phi1_on``
+     - falling edge
+     - ``run`` or ``rst_req``
+     - open while clk is low
+   * - ``phi2_on``
+     - rising edge
+     - ``run``, one cycle late
+     - open while clk is high; the latch drives ``rst`` inverted
+   * - ``latch_on``
+     - rising edge
+     - ``run`` or ``rst_req``, one cycle late
+     - open while clk is high
+
+The phases follow the gates with no latency of their own, so transfer j of a conversion has its phi1 in
+cycle j of COUNT as before, and the control subtracts the two cycles of gate register and trip
+synchroniser from its cycle count. ``clock_on`` keeps the clock running while ``rst_n`` is low, so
+``rst_n`` must be held low for at least one clock cycle to write the latches at power-up.
+
+The block has 58 transistors: the clock gate (6), three switched-feedback latches (24), the non-overlap
+nor that gives phi1 and its driver (8), the nand that starts the low-half phases (4), two delay inverters
+(4), and the gates and drivers of phi2 and ``latch`` (12). In each delay inverter only the device that
+times a gap is long, and at the minimum width of 0.15 um: a 6 um pmos from the fall of phi1 to the
+low-half phases, and a 15 um nmos from their end to the next phi1. The gaps from the ``transfer`` bench
+(transfer network extracted, ``signoff sim`` on 2026-12-24) were @GAPS@.
+
+``make skew`` runs the single-conversion deck at tt with the logic's clock a quarter cycle (62.5 ns)
+early and late against the block's. On 2026-12-24 both runs counted 160, as without skew, and the
+narrowest phi1 and ``latch`` pulses of the conversion were 119.15 and 119.18 ns in both, so no phase was
+cut or moved. With the logic late, ``rst`` falls 63 ns into the first phi1 of COUNT, which moves no
+charge because Cp2 and the pin are both at ground then.
+
+``make idle`` runs the phase generator with its loads from a power-up in which every gate latch holds
+its active value (``rst`` low and ``latch`` high before the first clock edge), through a conversion in
+which ``enable`` drops in COUNT. The control's outputs are sources that follow the RTL's timing. On
+2026-12-24 (schematic, each corner at its own supply and temperature) ``rst`` was at the supply and
+phi1, phi2 and ``latch`` below 0.5 mV from 1 to 2 us after power-up and from 0.7 to 4.7 us after the
+gates fell, at tt, ss and ff, with every phase switching during the conversion.
+
 Energy
 ------
 
-One 10 pF conversion draws 124.3 pJ from the analog supply at tt, 66.8 pJ at ss and 587 pJ at ff
+One 10 pF conversion draws @ENERGY_TT@ pJ from the analog supply at tt, @ENERGY_SS@ pJ at ss and @ENERGY_FF@ pJ at ff
 (``conversion`` bench, extracted core; see the README for the run). The specification judges tt alone.
 At ff the reference stack's subthreshold current rises to 7.3 uA at 1.32 V and 70 C and dominates.
 ``make energy`` splits the energy at tt by block, each block on its own ammeter from the analog supply,
@@ -264,26 +321,29 @@ over the same window as the energy row:
      - Energy (pJ)
      - Budget (pJ)
    * - phase generator and switch drivers
-     - 62.8
+     - @E_PH@
      - 50
    * - comparator
-     - 22.7
+     - @E_CMP@
      - 25
    * - reference
-     - 29.9
+     - @E_REF@
      - 48
    * - transfer network, with the charge into the pin
-     - 7.8
+     - @E_TR@
      - 13
    * - all four
-     - 123.2
+     - @E_ALL@
      - 136
 
-The run of ``make energy`` on 2026-12-23 (extracted core, 160 counts) is a separate whole-circuit run
-from the CI run, with the final harness; its total of 123.2 pJ is within 1% of the energy row's figure.
-An earlier run with a 10 ns step cap gave the same split within 0.1 pJ. The phase generator is over its budget by 13 pJ, about
-0.4 pJ a cycle against the plan's 0.3 pJ, and the total stays within the plan's 136 pJ and the row's
-200 pJ.
+The run of ``make energy`` on 2026-12-24 (extracted core, @E_COUNT@ counts) is a separate whole-circuit run
+from the CI run. The phase generator is over its budget (``signoff/pending``). Its six phase nets that
+switch every cycle carry 10 fF of estimated wiring each, about 14 pJ a conversion, and the switch and
+comparator gates that they drive about 6 pJ more. Most of the rest is the gate charge of the two long
+delay devices and the crossover current of the gates that their slow edges feed. The earlier phase
+generator drew 62.8 pJ. A design with tied-on delay devices drew 49.0 pJ but made the whole-circuit runs
+unsound (failure notes, "Phase generator over its energy budget" and "Tied-on delay devices and the
+solver").
 
 
 Layout

@@ -222,3 +222,57 @@ near the trip. It gave the same three counts as ``chgtol=1e-15`` with 9% more so
 The latch change that showed the slip was not kept, because it would have brought back "Latch writes
 lost under mismatch" above; the bench's reset and enable buffers stay out (8 devices, about 5% of a
 run's time), and the three counts above were made without them.
+
+Phase generator over its energy budget
+--------------------------------------
+
+The first cut of the 58-transistor phase generator, with phi1's gate folded into a three-input nor and
+only the timing device of each delay inverter long (0.3 um by 9 um pmos, 0.15 um by 13 um nmos), drew
+66.5 pJ a conversion at tt against a budget of 50 (``make energy``, 2026-12-24, extracted core), more
+than the 62.8 pJ of the block it replaced. In a scratch bench of the block at tt with the transfer network
+and lumped comparator loads it drew 0.39 pJ a cycle. Drawing both delay devices at minimum length took
+0.12 pJ off it. With a smaller nor, shortening only the delay that feeds it took 0.054 pJ, about half of
+it the long gate's charge by its estimated capacitance and the rest crossover current in the nor while
+the delay's slow edge passed through its threshold. The six phase nets, with 10 fF of estimated wiring
+each, take 0.08 pJ a cycle whatever the block does. Minimum-width delay devices, a nor of about a 0.4 um
+device and smaller drivers brought the block bench to @BENCH_FINAL@ pJ a cycle at gaps of 3.9 ns at ff,
+and the whole circuit to @PHASES_FINAL@ pJ a conversion, still over the budget (``signoff/pending``).
+A third design reached 49.0 pJ, and was given up because its whole-circuit runs were not sound (next
+note).
+
+Tied-on delay devices and the solver
+------------------------------------
+
+A third phase generator timed each gap with a long device whose gate was tied on, in series with a
+minimum switch at the rail, and left out of the nor that gives phi1 and the nand that gives low_b the
+device that opposes each delayed edge, so those nodes floated for the few nanoseconds of the gap and drew
+no crossover current. It drew 49.0 pJ a conversion at tt (``make energy``, 2026-12-24), but its
+whole-circuit runs were fragile. Seed 2 of ``make wake-mismatch`` at ss stopped with 'timestep too small',
+and with the block's clock through a kit buffer so did the nominal false-alarm conversion at tt. In seven
+45 us runs at ss with the pin stepped by 3 fF, the comparator's output latch (``trip`` and ``trip_b``)
+flipped within one 0.5 ns step with its inputs steady 3 to 9 times in each run, and the comparator cleared
+each flip at its next decision. The latch's nodes hold about 6 fC, under the charge floor (``chgtol``,
+10 fC) of the step control, as in "Comparator decisions taken inside one time step". With ``reltol=1e-4``
+there was no flip, but one of 15 such runs stopped, as did one of seven with gear and with ``xmu`` at 0.3
+or 0.4. Each stop came in the gap, where the delayed node had been kicked to -0.55 V: the kit's
+quasi-static model hands part of a long channel's charge to its drain at once when the channel is turned
+on from the source, and the drain here was a node of a few femtofarads. Static gates in place of the
+floating nodes stopped four runs of seven. The same eight runs at ss gave no flip and no stop for the
+earlier phase generator and for one with long switching devices, so the block went back to those. In a
+first trial the long device sat at the rail and the switch at the output, and the gaps fell from about
+3.7 ns to 0.1 ns at ff, because the fully inverted long channel, about 30 fF, took the delayed node's
+charge at once when the switch closed.
+
+'Too many iterations without convergence' at the first stop
+-----------------------------------------------------------
+
+Every whole-circuit log printed "doAnalyses: Too many iterations without convergence" where the first
+``stop when time > 1.2u`` of the harness interrupts the run, and "pause requested" at every later stop.
+In ngspice's source the operating point first tries plain Newton iterations, and when they run out the
+solver stores that message and goes on to gmin stepping, which converges (every log shows "Dynamic gmin
+stepping completed"). Nothing clears the stored message, and the first pause prints it in place of its
+own. A scratch copy of the single-conversion deck at tt without the first stop (commit 327c1cc, side by
+side with the unchanged deck on 2026-12-24) printed the message at its first stop, at 17.75 us, and gave
+the same count of 160 and an interpolated crossing of 158.734 against 158.738; at the 162 comparator
+decisions the pin less vref differed by at most 0.038 mV, and just before each phi1 the pin by at most
+0.43 uV. The waveform after the stop is therefore the same, and the stop stays.

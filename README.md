@@ -11,9 +11,9 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
 
 ```
  clk 4 MHz --> phases --phi1,phi2--> transfer network --pin--> comparator --trip--+
- (bench)      (non-overlap,  rst -->  S1 Cp1 S2 Cp2 S3     |       ^ vref          |
-              drivers)  <-- run, rst_req                   |    reference VDD/2    |
-                  ^                                       pad      ^ ref_on, wake  |
+ (bench)      (gate latches, rst -->  S1 Cp1 S2 Cp2 S3     |       ^ vref          |
+              non-overlap, drivers)                        |    reference VDD/2    |
+                  ^ clock_on, phi1_on, phi2_on, latch_on  pad      ^ ref_on, wake  |
                   +------------- conversion control (SystemVerilog) <--------------+
                                   enable, baseline, threshold --> count, valid, tamper
  bench pin: pad -- ESD diodes (kit) -- Rs 100 ohm -- Cpin 10 pF
@@ -24,11 +24,11 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
 | transfer network | `blocks/allodet_transfer.sp`, `layout/allodet_transfer.tcl` | S1, Cp1, S2, Cp2, S3, stacked reset switches on the pin and on Cp2; drawn |
 | comparator | `blocks/allodet_comparator.sp`, `layout/allodet_comparator.tcl` | double-tail latch, NMOS input pair, NAND output latch cleared by `rst`; drawn |
 | reference | `blocks/allodet_reference.sp` | four diode-connected PMOS with bodies at their sources, 5.8 pF filter, switched boost stack |
-| phase generator | `blocks/allodet_phases.sp` | requests sampled on both clock edges, local clock stopped while idle, non-overlap, switch drivers |
+| phase generator | `blocks/allodet_phases.sp` | 58 transistors: clock gated by `clock_on`, one latch for each phase gate, non-overlap with tied-on long delay devices, switch drivers |
 | wiring | `blocks/allodet_analog.sp` | the four blocks and the estimated wiring between them |
-| control | `rtl/allodet_control.sv` | OFF, WAKE (64 cycles), RESET (4 cycles), COUNT; count, valid, tamper |
+| control | `rtl/allodet_control.sv` | OFF, WAKE (64 cycles), RESET (4 cycles), COUNT; the phase gates and clock enable; count, valid, tamper |
 | model | `model/allodet_frontend.sv`, `model/allodet_count.sv` | real-number model of the analog side, and a top that prints its counts |
-| logic benches | `tb/allodet_control_tb.sv`, `tb/allodet_reset_tb.sv` | self-checking bench around the control and the model, reset test |
+| logic benches | `tb/allodet_control_tb.sv`, `tb/allodet_reset_tb.sv` | self-checking bench around the control and the model, with the pin faults injected by the bench, reset test |
 | flow | `flow/` | the PDK platform's stock OpenROAD flow on the control, to detailed routing |
 
 The transfer network and the comparator are drawn by Magic scripts from the kit's device generators, and
@@ -113,6 +113,8 @@ make layout        # the two core cells in build/layout
 make sim           # one conversion at typical: prints its count and TAMPER
 make test          # what CI runs: the measurement tests, signoff run on signoff/core.toml and signoff/allodet.toml
 make pin20         # the whole circuit with a 20 pF pin at each corner
+make skew          # the whole circuit at tt with the logic's clock a quarter cycle early and late
+make idle          # the phase generator from a bad power-up state and after enable drops, each corner
 make wake-mismatch # the wake bench at ss on three fixed mismatch seeds
 make crossings     # the transfer bench at the crossings of the supply, temperature and passive ranges
 make reltol        # the conversion bench at tt with reltol tightened tenfold, in a copy under build/
