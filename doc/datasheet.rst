@@ -182,7 +182,8 @@ limit of 3. The CI run before the final one gave 173 on transistors at ff; the f
 resolves the comparator's decisions near the trip (see Figures).
 
 ``make sweep`` runs the model from 5 to 20 pF at each corner (``benches/records.toml``), fed by that
-corner's block decks. The run of 2026-12-23 gave these counts, with the slope between neighbouring points:
+corner's block decks. The run of 2026-12-23, with the earlier phase generator, gave these counts, with the
+slope between neighbouring points:
 
 .. list-table::
    :header-rows: 1
@@ -290,11 +291,13 @@ nor that gives phi1 and its driver (8), the nand that starts the low-half phases
 (4), and the gates and drivers of phi2 and ``latch`` (12). In each delay inverter only the device that
 times a gap is long, and at the minimum width of 0.15 um: a 6 um pmos from the fall of phi1 to the
 low-half phases, and a 15 um nmos from their end to the next phi1. The gaps from the ``transfer`` bench
-(transfer network extracted, ``signoff sim`` on 2026-12-24) were @GAPS@.
+(transfer network extracted, ``signoff sim`` on 2026-12-24) were 3.92 to 4.74 ns at ff, 4.47 to 5.50 ns at tt and 5.24 to 6.59 ns at ss over the four
+supply and temperature extremes, each the smaller of the run at the extreme and the same corner's run at
+1.2 V and 27 C. The widest gap of any cycle was 9.85 ns, at ss, 70 C, 1.08 V.
 
 ``make skew`` runs the single-conversion deck at tt with the logic's clock a quarter cycle (62.5 ns)
 early and late against the block's. On 2026-12-24 both runs counted 160, as without skew, and the
-narrowest phi1 and ``latch`` pulses of the conversion were 119.15 and 119.18 ns in both, so no phase was
+narrowest phi1 and ``latch`` pulses of the conversion were 119.2 and 119.5 ns in both, so no phase was
 cut or moved. With the logic late, ``rst`` falls 63 ns into the first phi1 of COUNT, which moves no
 charge because Cp2 and the pin are both at ground then.
 
@@ -321,22 +324,22 @@ over the same window as the energy row:
      - Energy (pJ)
      - Budget (pJ)
    * - phase generator and switch drivers
-     - @E_PH@
+     - 60.4
      - 50
    * - comparator
-     - @E_CMP@
+     - 22.1
      - 25
    * - reference
-     - @E_REF@
+     - 29.9
      - 48
    * - transfer network, with the charge into the pin
-     - @E_TR@
+     - 7.9
      - 13
    * - all four
-     - @E_ALL@
+     - 120.2
      - 136
 
-The run of ``make energy`` on 2026-12-24 (extracted core, @E_COUNT@ counts) is a separate whole-circuit run
+The run of ``make energy`` on 2026-12-24 (extracted core, 160 counts) is a separate whole-circuit run
 from the CI run. The phase generator is over its budget (``signoff/pending``). Its six phase nets that
 switch every cycle carry 10 fF of estimated wiring each, about 14 pJ a conversion, and the switch and
 comparator gates that they drive about 6 pJ more. Most of the rest is the gate charge of the two long
@@ -416,7 +419,8 @@ and at 1.08 V, 70 C; and passives against transistors (ss at 1.08 V, 0 C with bc
      - at most 20
 
 The transfer bench (phase generator driving the extracted transfer network into the pin model) was run
-once at the crossings with ``make crossings`` on 2026-12-23, with each figure taken against the same process
+once at the crossings with ``make crossings`` on 2026-12-23, with the earlier phase generator, and was not
+run again with this one. Each figure is taken against the same process
 and passive corner at 1.2 V, 27 C:
 
 .. list-table::
@@ -493,7 +497,8 @@ over 160, the specification's typical count, is the yield row. A ``signoff sim``
 The comparator's offset dominates, as the budget expected (1.9 of 2.3 counts in sigma). With the reference
 tapped one device up the stack (the planted fault) the ratio is 2.0 on every sample.
 
-``make supply-offsets`` runs the same 30 samples and then the model over supply on the three-sigma die,
+``make supply-offsets`` runs the same 30 samples and then the model over supply on the three-sigma die
+(last run on 2026-12-23, with the earlier phase generator's timing in the transfer deck),
 the mean plus or minus three sigma of the comparator offset and vref's error together, which are fixed in
 volts and so move the count as 1/VDD (design review R5). On 2026-12-23 the 30 samples put that die at -11.9 and +11.3 mV. The model's count at 1.08,
 1.14, 1.2, 1.26 and 1.32 V was 155, 155, 156, 156 and 156 on the low side and 165, 165, 164, 164 and 164
@@ -501,14 +506,18 @@ on the high side, a shift of 1 count over supply on either side, against 0.8 cou
 budget for 17 mV. The typical die gave 160 at every supply.
 
 ``make wake-mismatch`` ran the wake bench at ss, 0 C, 1.08 V without mismatch and on three fixed seeds on
-2026-12-23. Every run gave a first valid conversion 17.9 us after ``enable``, with its count equal to the
-next one's: 147 without mismatch and 146, 147 and 145 on the three seeds.
+2026-12-24, with the phase generator of this release. Without mismatch and on seed 1 the first valid
+conversion came 17.9 us after ``enable``, with its count equal to the next one's (147 and 146). Seed 3
+counted 144 and then 145. Seed 2 stopped with 'timestep too small' at 43.13 us, and converted to 147 and
+147 with ``reltol=1e-4`` in a scratch copy (failure notes, "Tied-on delay devices and the solver"). Both
+misses stand in ``signoff/pending``. With the earlier phase generator the three seeds gave 146, 147 and
+145, each equal to the next count (2026-12-23).
 
 Large pin capacitance
 ---------------------
 
 ``make pin20`` runs the single-conversion deck with a 20 pF pin at each corner. On 2026-12-23, with the
-extracted core and the final harness (damped trapezoidal rule with ``xmu=0.45``, ``reltol=2e-4``,
+extracted core, the earlier phase generator and that day's harness (damped trapezoidal rule with ``xmu=0.45``, ``reltol=2e-4``,
 ``xtrtol=7``, no step cap, the decision probe), it converted at every corner, to 308 counts at tt, 284 at
 ss and 337 at ff, against 310, 286 and 335 from the model. An earlier run with a 10 ns step cap gave the
 same three counts; that cap was dropped because it stopped CI runs at 10 pF (see the failure notes).

@@ -234,11 +234,14 @@ and lumped comparator loads it drew 0.39 pJ a cycle. Drawing both delay devices 
 0.12 pJ off it. With a smaller nor, shortening only the delay that feeds it took 0.054 pJ, about half of
 it the long gate's charge by its estimated capacitance and the rest crossover current in the nor while
 the delay's slow edge passed through its threshold. The six phase nets, with 10 fF of estimated wiring
-each, take 0.08 pJ a cycle whatever the block does. Minimum-width delay devices, a nor of about a 0.4 um
-device and smaller drivers brought the block bench to @BENCH_FINAL@ pJ a cycle at gaps of 3.9 ns at ff,
-and the whole circuit to @PHASES_FINAL@ pJ a conversion, still over the budget (``signoff/pending``).
-A third design reached 49.0 pJ, and was given up because its whole-circuit runs were not sound (next
-note).
+each, take 0.08 pJ a cycle whatever the block does. With both delay devices at the minimum width of
+0.15 um (6 um and 15 um long) and a smaller nor the block bench gave 0.355 pJ a cycle, and the whole
+circuit 60.4 pJ a conversion, still over the budget. Three further attempts were recorded, and none was
+kept, because each made the whole-circuit runs stop (next note): tied-on delay devices, 49.0 pJ; the
+nor at a third of its width with smaller phi1 and ``latch`` drivers, 0.327 pJ a cycle in the block
+bench (about 55 pJ), two of eight runs at ss stopped; and 10 fF capacitors on the delayed nodes with
+delay devices half as long, 0.352 pJ a cycle, four of eight stopped. The budget stands in
+``signoff/pending``.
 
 Tied-on delay devices and the solver
 ------------------------------------
@@ -254,11 +257,17 @@ flipped within one 0.5 ns step with its inputs steady 3 to 9 times in each run, 
 each flip at its next decision. The latch's nodes hold about 6 fC, under the charge floor (``chgtol``,
 10 fC) of the step control, as in "Comparator decisions taken inside one time step". With ``reltol=1e-4``
 there was no flip, but one of 15 such runs stopped, as did one of seven with gear and with ``xmu`` at 0.3
-or 0.4. Each stop came in the gap, where the delayed node had been kicked to -0.55 V: the kit's
+or 0.4. The two stops that were traced came in the gap, where the delayed node had been kicked to
+-0.55 V: the kit's
 quasi-static model hands part of a long channel's charge to its drain at once when the channel is turned
 on from the source, and the drain here was a node of a few femtofarads. Static gates in place of the
-floating nodes stopped four runs of seven. The same eight runs at ss gave no flip and no stop for the
-earlier phase generator and for one with long switching devices, so the block went back to those. In a
+floating nodes stopped four runs of seven. The same runs at ss (45 us, cpin stepped by 3 fF, 2026-12-24)
+gave no flip and no stop in eight for the earlier phase generator and in sixteen for the one with long
+switching delay devices at minimum width, which also gave none in seven at ff, so the block went back to
+switching delays. With those, seed 2 of ``make wake-mismatch`` at ss still stops, at 43.13 us in the gap
+after phi1 (the same deck with its nodes saved went past that point and showed the drain of the long
+pmos kicked to -0.36 V there), and converts with ``reltol=1e-4`` (147 counts, as the run without
+mismatch). It stands in ``signoff/pending``. In a
 first trial the long device sat at the rail and the switch at the output, and the gaps fell from about
 3.7 ns to 0.1 ns at ff, because the fully inverted long channel, about 30 fF, took the delayed node's
 charge at once when the switch closed.
