@@ -4,12 +4,13 @@
 .include pin.sp
 .include control_cosim.sp
 
-* Trapezoidal runs 1.6 times as fast as gear. Side by side with 1e-4 at tt, ss and ff, reltol 2e-4 kept
-* every count and moved the interpolated crossing by under 0.01 count, where 5e-4 moved it by 0.15 count at
-* ff and changed the count at ss. xmu=0.45 damps the trapezoidal rule, which moved the crossing by under
-* 0.01 count more. A step cap above the 5 ns of the decks' .tran step stopped runs at ss with 'timestep too
-* small' in the pad's upper ESD diode, so there is none.
-.option method=trap reltol=2e-4 xmu=0.45
+* Trapezoidal runs 1.6 times as fast as gear, and xmu=0.45 damps it. With reltol 2e-4 one of the CI run's
+* false-alarm conversions (ss, 1.08 V, 70 C) and seed 2 of the wake bench at ss stopped with 'timestep too
+* small', and with 1e-4 both converted, to the same count of 147, as did eight more conversions at ss with
+* the pin stepped by 3 fF; gear stopped two of eight such runs (doc/failures.rst). 1e-4 takes about 13%
+* longer. A step cap above the 5 ns of the decks' .tran step stopped runs at ss in the pad's upper ESD
+* diode, so there is none.
+.option method=trap reltol=1e-4 xmu=0.45
 
 * At ss, 0 C and reltol 1e-4 the operating point fails on the pad's ESD diodes, whose reverse current is
 * under 1e-17 A. One picoampere per volt on every node cures it and adds 0.6 pA to the pin, 0.001 count.

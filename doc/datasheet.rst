@@ -282,7 +282,7 @@ each gate. Each gate changes half a cycle away from the edge at which its latch 
      - open while clk is high
 
 The phases follow the gates with no latency of their own, so transfer j of a conversion has its phi1 in
-cycle j of COUNT as before, and the control subtracts the two cycles of gate register and trip
+cycle j of COUNT, and the control subtracts the two cycles of gate register and trip
 synchroniser from its cycle count. ``clock_on`` keeps the clock running while ``rst_n`` is low, so
 ``rst_n`` must be held low for at least one clock cycle to write the latches at power-up.
 
@@ -298,8 +298,8 @@ supply and temperature extremes, each the smaller of the run at the extreme and 
 ``make skew`` runs the single-conversion deck at tt with the logic's clock a quarter cycle (62.5 ns)
 early and late against the block's. On 2026-12-24 both runs counted 160, as without skew, and the
 narrowest phi1 and ``latch`` pulses of the conversion were 119.2 and 119.5 ns in both, so no phase was
-cut or moved. With the logic late, ``rst`` falls 63 ns into the first phi1 of COUNT, which moves no
-charge because Cp2 and the pin are both at ground then.
+cut or moved. With the logic late, ``rst`` falls during the first phi1 of COUNT instead of before it,
+which moves no charge because Cp2 and the pin are both at ground then.
 
 ``make idle`` runs the phase generator with its loads from a power-up in which every gate latch holds
 its active value (``rst`` low and ``latch`` high before the first clock edge), through a conversion in

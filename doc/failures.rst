@@ -285,3 +285,16 @@ side with the unchanged deck on 2026-12-24) printed the message at its first sto
 the same count of 160 and an interpolated crossing of 158.734 against 158.738; at the 162 comparator
 decisions the pin less vref differed by at most 0.038 mV, and just before each phi1 the pin by at most
 0.43 uV. The waveform after the stop is therefore the same, and the stop stays.
+
+Runs stopped at reltol 2e-4 with the final phase generator
+----------------------------------------------------------
+
+The first two-core CI run of the final phase generator (2026-12-24) lost its false-alarm bench at ss: the
+conversion at 1.08 V and 70 C stopped with 'timestep too small' at 51.51 us, about 9 ns after a rising
+clock edge, where the slow edge of the low-half delay starts phi1. Seed 2 of ``make wake-mismatch`` at
+ss stopped the same way at 43.13 us, just after a falling edge. Both decks converted with
+``reltol=1e-4``, to 147 counts each, and the false-alarm deck also with ``chgtol=1e-15`` or with a
+current tolerance (``abstol``) of 10 pA; with that tolerance the wake deck went past 43.13 us but stopped
+at 81.26 us. With ``reltol=1e-4`` eight conversions at ss with the pin stepped by 3 fF met no stop
+(45 us each, 2026-12-24). The harness now runs at ``reltol=1e-4``, as the first whole-circuit decks did, which
+takes about 13% longer than 2e-4.

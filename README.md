@@ -24,7 +24,7 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
 | transfer network | `blocks/allodet_transfer.sp`, `layout/allodet_transfer.tcl` | S1, Cp1, S2, Cp2, S3, stacked reset switches on the pin and on Cp2; drawn |
 | comparator | `blocks/allodet_comparator.sp`, `layout/allodet_comparator.tcl` | double-tail latch, NMOS input pair, NAND output latch cleared by `rst`; drawn |
 | reference | `blocks/allodet_reference.sp` | four diode-connected PMOS with bodies at their sources, 5.8 pF filter, switched boost stack |
-| phase generator | `blocks/allodet_phases.sp` | 58 transistors: clock gated by `clock_on`, one latch for each phase gate, non-overlap with tied-on long delay devices, switch drivers |
+| phase generator | `blocks/allodet_phases.sp` | 58 transistors: clock gated by `clock_on`, one latch for each phase gate, non-overlap with one minimum-width long device in each delay, switch drivers |
 | wiring | `blocks/allodet_analog.sp` | the four blocks and the estimated wiring between them |
 | control | `rtl/allodet_control.sv` | OFF, WAKE (64 cycles), RESET (4 cycles), COUNT; the phase gates and clock enable; count, valid, tamper |
 | model | `model/allodet_frontend.sv`, `model/allodet_count.sv` | real-number model of the analog side, and a top that prints its counts |
