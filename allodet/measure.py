@@ -39,7 +39,13 @@ def read_table(path, columns):
     data = numpy.array(rows)
     if not numpy.all(numpy.isfinite(data)):
         raise TableError(f"{path}: a value is not finite")
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
+    # wrdata prints ten digits, so steps of a few femtoseconds, where the solver cuts its step, print
+    # as equal times; the repeated rows are dropped, and time that falls still fails the table
+    steps = numpy.diff(data[:, 0])
+    if numpy.any(steps < 0):
+        raise TableError(f"{path}: time does not rise")
+    data = data[numpy.concatenate([[True], steps > 0])]
+    if len(data) < 2:
         raise TableError(f"{path}: time does not rise")
     table = {}
     for name in ["time", *columns]:

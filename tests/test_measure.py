@@ -214,3 +214,18 @@ def test_probe_that_swings_passes():
 def test_probe_without_swing_fails(column):
     with pytest.raises(measure.TableError):
         measure.probe_followed(numpy.array(column))
+
+
+def test_repeated_times_are_dropped(tmp_path):
+    path = tmp_path / "repeated.txt"
+    path.write_text("time valid\n0 0\n1e-9 0.5\n1e-9 0.6\n2e-9 1\n")
+    table = measure.read_table(path, ["valid"])
+    assert list(table["time"]) == [0, 1e-9, 2e-9]
+    assert list(table["valid"]) == [0, 0.5, 1]
+
+
+def test_falling_time_fails(tmp_path):
+    path = tmp_path / "falling.txt"
+    path.write_text("time valid\n0 0\n2e-9 0.5\n1e-9 0.6\n")
+    with pytest.raises(measure.TableError, match="time does not rise"):
+        measure.read_table(path, ["valid"])

@@ -42,16 +42,15 @@ the phase generator are schematics with estimated wire loads.
 
 ## Results
 
-The figures were made by the final CI run (`.ci/run` in a fresh clone on 2026-12-23 at the commit "Follow
-the comparator's decisions near the trip with a probe in the whole-circuit harness, drive rst_n and enable
-straight from the bench", `signoff run`
-on `signoff/core.toml` and `signoff/allodet.toml`). Each comes from the whole circuit or a block bench with
-the transfer network and the comparator extracted and the reference and the phase generator as schematics
-(signoff labels such a mixed run "on the schematic"), the control logic in Icarus through d_cosim, and kit
-standard cells between them, except where the source column says model, RTL or routed. Figures in
-parentheses were printed by the same runs at a corner that the row does not judge. resolve is the slower
-of the two signs, and false_alarm, transfer_drift and non_overlap are the worst of the four supply and
-temperature extremes at each corner.
+The figures were made by the final CI run (`.ci/run` in a fresh clone on two cores on 2026-12-24 at the
+commit "@COMMIT@", `signoff run` on `signoff/core.toml` and `signoff/allodet.toml`), except where the
+run column of the text below names another. Each comes from the whole circuit or a block bench with the
+transfer network and the comparator extracted and the reference and the phase generator as schematics
+(signoff labels such a mixed run "on the schematic"), and the control logic in Icarus through d_cosim,
+except where the source column says model, RTL or routed. Figures in parentheses were printed by the same
+runs at a corner that the row does not judge. resolve is the slower of the two signs, false_alarm is the
+largest shift of the four extremes from the corner's count at 1.2 V and 27 C, and transfer_drift and
+non_overlap are the worst of the four extremes at each corner.
 
 | row | figure | source | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -130,40 +129,27 @@ gave SIGNOFF PASS in the final CI run, and `signoff/allodet.toml` SIGNOFF OPEN.
 
 ## Simulation time
 
-The final CI run took 1510 s of wall time on eight cores and 172.4 core-minutes, the processor time of every
-process below `make test`, against the aim of 150, so `ci_time` stands in `signoff/pending`. By run folder
-(wall time of each, one core each): false_alarm 5114 s in 24 whole-circuit runs, conversion 1757 s, model
-709 s, transfer 689 s, yield 491 s, the reference-tap fault's yield rerun 466 s, the short-delay fault's
-transfer rerun 368 s, wake 355 s, and under 160 s for each of the rest. The whole-circuit runs are three
-quarters of the total. A second clean-clone run of the commit after it (README, datasheet and pending text
-only) gave the same figures in 1424 s and 162.8 core-minutes, so the machine's speed moves the sum by about
-6%. The CI run before these took 178.8 core-minutes, and the landed run of that commit 1395 s of wall time
-on a machine of the same kind.
+CI is judged on two cores against the machine's speed. The final CI run (`taskset -c 0,1 bash .ci/run` in
+a fresh clone with an empty HOME and `CI=true`, 2026-12-24, commit "@COMMIT@") took @W@ s of wall time and
+@CM@ core-minutes, the processor time of every process below `make test`. `../shared/tools/machine-speed`
+printed @MS@ s on the same machine @MS_WHEN@, so CI took @RATIO@ seconds for each second of machine-speed,
+against the aim of 60. The single-conversion deck at tt (`make sim`) took @SIM@ s alone on one core that
+day@SIM_WHEN@.
 
-Where a whole-circuit run's time goes was measured on the single-conversion deck at tt in scratch copies
-(2026-12-23, `rusage all`, side by side): 92% is loading the devices, about 1 ms for each of some 184,000
-solver iterations, and the matrix solve is 1%. Each MOS transistor costs about the same at every iteration (a
-second copy of the phase generator, 98 transistors with unloaded outputs, added 0.44 ms an iteration, and
-the bench's reset and enable buffers, which switch once, cost as much a device), so the time follows the
-device count: 98 transistors in the phase generator, 38 in the comparator (four
-of them layout dummies), 23 in the reference, 9 in the transfer network and 28 in kit buffers. The bench's
-reset and enable buffers, which drive only the logic's input bridge, were taken out (5% of a run). A
-phase generator with six-device latches would have saved 8% more, but such latches lost writes under
-mismatch before (doc/failures.rst), so it was not used. The solver's settings were tried too: a 25 ns step
-cap saved 7% of the iterations but stops 20 pF runs at ss in the pad's ESD diode, gear took a quarter
-longer, `reltol=3e-4` and `xmu=0.3` each moved the count by 4 or 5 through a decision taken inside one
-step, and `chgtol=1e-13` left the reference unstarted. The decision probe that keeps the
-comparator's decisions near the trip resolved costs 9% more iterations (doc/failures.rst), against 54% for
-a tenfold tighter charge tolerance that does the same. Without the false-alarm bench's 24 runs, which the
-row's twelve extremes and the co-simulation's single start per process fix, the rest would be about 87
-core-minutes.
+A whole-circuit run's time follows the number of devices that every step evaluates (measured on
+2026-12-23: 92% of a run is loading the devices, each MOS transistor about the same). The phase generator
+now has 58 transistors in place of 98, and the harness simulates no kit buffer in place of 28 transistors
+of them, so the whole circuit has about 130 transistors in place of about 196. The control's outputs meet
+only gate inputs, whose latches take them half a cycle away from any edge that reads them, and the clock
+and trip need no buffer's drive for any row. The false-alarm row converts five times a corner, 15 runs in
+place of 24, side by side on the cores that the bench may use.
 
-The whole-circuit decks run trapezoidal with `reltol=2e-4`, a damped rule (`xmu=0.45`), `xtrtol=7` and the
-decision probe, and each run stops 0.4 us after its last conversion ends. Side by side with `reltol=1e-4` at
-tt, ss and ff (single-conversion runs in scratch copies, before the probe), `reltol=2e-4` kept every count
-and moved the interpolated crossing by under 0.01 count and took 12% less time. The transfer bench runs the
-damped trapezoidal rule in place of gear, which gave its step, drift and gaps within 0.01 count and 0.03 ns
-in two thirds of the time. `make reltol` was not run on the final settings.
+The whole-circuit decks run trapezoidal with `reltol=1e-4`, a damped rule (`xmu=0.45`), `xtrtol=7` and the
+decision probe, and each run stops 0.4 us after its last conversion ends. With `reltol=2e-4`, which took
+about 13% less time, the final phase generator's runs stopped now and then with 'timestep too small'
+(failure notes, "Runs stopped at reltol 2e-4 with the final phase generator"). The transfer bench runs the
+damped trapezoidal rule in place of gear at `reltol=2e-4`, which gave its step, drift and gaps within 0.01
+count and 0.03 ns of gear in two thirds of the time. `make reltol` was not run on the final settings.
 
 ## Documents
 
