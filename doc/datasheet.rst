@@ -169,7 +169,7 @@ the final CI run (extracted core; see the README for the run) gave:
      - 147
      - 1
    * - ff
-     - 171.61
+     - 171.63
      - -0.220
      - 0.041
      - 173
@@ -311,7 +311,7 @@ gates fell, at tt, ss and ff, with every phase switching during the conversion.
 Energy
 ------
 
-One 10 pF conversion draws @ENERGY_TT@ pJ from the analog supply at tt, @ENERGY_SS@ pJ at ss and @ENERGY_FF@ pJ at ff
+One 10 pF conversion draws 121.4 pJ from the analog supply at tt, 61.3 pJ at ss and 607 pJ at ff
 (``conversion`` bench, extracted core; see the README for the run). The specification judges tt alone.
 At ff the reference stack's subthreshold current rises to 7.3 uA at 1.32 V and 70 C and dominates.
 ``make energy`` splits the energy at tt by block, each block on its own ammeter from the analog supply,
@@ -506,12 +506,10 @@ on the high side, a shift of 1 count over supply on either side, against 0.8 cou
 budget for 17 mV. The typical die gave 160 at every supply.
 
 ``make wake-mismatch`` ran the wake bench at ss, 0 C, 1.08 V without mismatch and on three fixed seeds on
-2026-12-24, with the phase generator of this release. Without mismatch and on seed 1 the first valid
-conversion came 17.9 us after ``enable``, with its count equal to the next one's (147 and 146). Seed 3
-counted 144 and then 145. Seed 2 stopped with 'timestep too small' at 43.13 us, and converted to 147 and
-147 with ``reltol=1e-4`` in a scratch copy (failure notes, "Tied-on delay devices and the solver"). Both
-misses stand in ``signoff/pending``. With the earlier phase generator the three seeds gave 146, 147 and
-145, each equal to the next count (2026-12-23).
+2026-12-24, with the phase generator and harness of this release. Every run gave a first valid
+conversion 17.9 us after ``enable``, with its count equal to the next one's: 147 without mismatch and
+146, 147 and 144 on the three seeds. At ``reltol=2e-4`` seed 2 had stopped with 'timestep too small'
+(failure notes, "Runs stopped at reltol 2e-4 with the final phase generator").
 
 Large pin capacitance
 ---------------------

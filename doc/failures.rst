@@ -264,10 +264,9 @@ on from the source, and the drain here was a node of a few femtofarads. Static g
 floating nodes stopped four runs of seven. The same runs at ss (45 us, cpin stepped by 3 fF, 2026-12-24)
 gave no flip and no stop in eight for the earlier phase generator and in sixteen for the one with long
 switching delay devices at minimum width, which also gave none in seven at ff, so the block went back to
-switching delays. With those, seed 2 of ``make wake-mismatch`` at ss still stops, at 43.13 us in the gap
-after phi1 (the same deck with its nodes saved went past that point and showed the drain of the long
-pmos kicked to -0.36 V there), and converts with ``reltol=1e-4`` (147 counts, as the run without
-mismatch). It stands in ``signoff/pending``. In a
+switching delays. With those, seed 2 of ``make wake-mismatch`` at ss still stopped at ``reltol=2e-4``, at
+43.13 us in the gap after phi1 (the same deck with its nodes saved went past that point and showed the
+drain of the long pmos kicked to -0.36 V there), and converted with ``reltol=1e-4`` (next note but one). In a
 first trial the long device sat at the rail and the switch at the output, and the gaps fell from about
 3.7 ns to 0.1 ns at ff, because the fully inverted long channel, about 30 fF, took the delayed node's
 charge at once when the switch closed.
@@ -297,4 +296,14 @@ ss stopped the same way at 43.13 us, just after a falling edge. Both decks conve
 current tolerance (``abstol``) of 10 pA; with that tolerance the wake deck went past 43.13 us but stopped
 at 81.26 us. With ``reltol=1e-4`` eight conversions at ss with the pin stepped by 3 fF met no stop
 (45 us each, 2026-12-24). The harness now runs at ``reltol=1e-4``, as the first whole-circuit decks did, which
-takes about 13% longer than 2e-4.
+takes about 13% longer than 2e-4, and ``make wake-mismatch`` then converted on all three seeds (147, 146,
+147 and 144 counts without mismatch and on seeds 1 to 3, each equal to the next count).
+
+Table with repeated times
+-------------------------
+
+The next two-core CI run, at ``reltol=1e-4``, lost the conversion bench at ff: its table was refused with
+"time does not rise". Near 108.5 us the solver had cut its step to a few femtoseconds and recovered, and
+wrdata, which prints ten digits, wrote those time points as equal times. ``allodet.measure.read_table``
+now drops a row whose time equals the previous one and still refuses time that falls (tests in
+``tests/test_measure.py``). The same table then gave 174, 174 and 191 counts.

@@ -43,7 +43,7 @@ the phase generator are schematics with estimated wire loads.
 ## Results
 
 The figures were made by the final CI run (`.ci/run` in a fresh clone on two cores on 2026-12-24 at the
-commit "@COMMIT@", `signoff run` on `signoff/core.toml` and `signoff/allodet.toml`), except where the
+commit "Drop rows that wrdata prints at one time, where the solver steps by femtoseconds", `signoff run` on `signoff/core.toml` and `signoff/allodet.toml`), except where the
 run column of the text below names another. Each comes from the whole circuit or a block bench with the
 transfer network and the comparator extracted and the reference and the phase generator as schematics
 (signoff labels such a mixed run "on the schematic"), and the control logic in Icarus through d_cosim,
@@ -56,11 +56,11 @@ non_overlap are the worst of the four extremes at each corner.
 | --- | --- | --- | --- | --- | --- | --- |
 | count_typical | conversion.count_10pf | extracted core | 150 to 170 counts, tt | 160 | (147) | (174) |
 | function | conversion.flags_probe | extracted core | at least 1 | 1 | 1 | 1 |
-| probe | conversion.probe_counts | extracted core | at least 10 counts | 15 | 14 | 16 |
+| probe | conversion.probe_counts | extracted core | at least 10 counts | 15 | 14 | 17 |
 | false_alarm | false_alarm.max_shift_counts | extracted core | at most 3 counts | 1 | 0 | 1 |
-| energy | conversion.energy_pj | extracted core | at most 200 pJ, tt | 124.3 | (66.8) | (587) |
+| energy | conversion.energy_pj | extracted core | at most 200 pJ, tt | 121.4 | (61.3) | (607) |
 | wake | wake.wake_us | extracted core | at most 20 us, ss | | 17.9 | |
-| sensitivity (stretch) | conversion.sensitivity_per_pf | extracted core | at least 14.5 counts/pF, tt | 15.53 | (14.12) | (17.10) |
+| sensitivity (stretch) | conversion.sensitivity_per_pf | extracted core | at least 14.5 counts/pF, tt | 15.37 | (14.04) | (16.88) |
 | yield | yield.count_ratio | model fed by extracted block runs | 0.9 to 1.1 at 3 sigma | 0.974 to 1.026 | | |
 | resolve | comparator.resolve_ns | extracted | at most 125 ns | 4.60 | 6.24 | 4.29 |
 | noise | noise.input_noise_mv | extracted, .noise estimate | at most 0.5 mV rms | 0.213 | 0.189 | 0.242 |
@@ -68,30 +68,20 @@ non_overlap are the worst of the four extremes at each corner.
 | model_agreement | model.error_counts | model against extracted core | at most 3 counts | 0 | 1 | 1 |
 | logic_bench | logic.failures | RTL and model, Icarus | 0 | 0 | | |
 | logic_reset | logic.unknown_outputs | RTL, Icarus | 0 | 0 | | |
-| setup_slack | flow.setup_slack_ns | routed, slow and fast Liberty | at least 0 ns | 9.718 | | |
-| hold_slack | flow.hold_slack_ns | routed, slow and fast Liberty | at least 0 ns | 0.127 | | |
+| setup_slack | flow.setup_slack_ns | routed, slow and fast Liberty | at least 0 ns | 9.719 | | |
+| hold_slack | flow.hold_slack_ns | routed, slow and fast Liberty | at least 0 ns | 0.107 | | |
 | route | flow.route_violations | routed | 0 | 0 | | |
 | repeat (project) | conversion.repeat_counts | extracted core | at most 1 count | 0 | 0 | 0 |
-| transfer_drift (project) | transfer.drift_counts | extracted | at most 0.2 counts | 0.148 | 0.070 | 1.41, unmet |
-| non_overlap (project) | transfer.gap_ns | extracted load | 3 to 15 ns | 3.88 | 4.29 | 3.56 |
-| resolve (core) | comparator.resolve_ns, `core.toml` | extracted | at most 125 ns | met | met | met |
-| step (core) | transfer.step_counts, `core.toml` | extracted | 155 to 170 counts, tt | met | | |
+| transfer_drift (project) | transfer.drift_counts | extracted | at most 0.2 counts | 0.163 | 0.036 | 1.43, unmet |
+| non_overlap (project) | transfer.gap_ns | extracted load | 3 to 15 ns | 4.47 | 5.24 | 3.92 |
+| resolve (core) | comparator.resolve_ns, `core.toml` | extracted | at most 125 ns | 4.64 | 6.26 | 4.33 |
+| step (core) | transfer.step_counts, `core.toml` | extracted | 155 to 170 counts, tt | 158.7 | | |
 
-The model bench gave 160, 148 and 173 counts from the model against 160, 147 and 174 on transistors. The
-yield bench's block rows, all met: offset sigma 3.83 mV (at most 5), vref ratio error sigma 0.351 mV (at
-most 3), release step -1.29 to 1.28 mV at 3 sigma (-4 to 4), step sigma 0.230 count (at most 0.3). All
-four planted faults were caught (comparator latch by resolve, short delay by non_overlap, reference tap by
-yield, tamper compare by logic_bench), and core.toml gave SIGNOFF PASS with its via fault caught by LVS.
-
-The false-alarm figure is at most 1 count at every extreme (tt at 70 C, ff at 0 C and 1.08 V). The CI run
-before this one gave 3, at the limit, with the same circuit. Its harness could take a comparator decision
-inside one time step and find the pin above vref up to 7 mV too early, which moved a count by up to 4 in
-scratch runs (failure notes, "Comparator decisions taken inside one time step"); the decision probe that
-prevents it, and the bench's reset and enable buffers taken out, are the only changes to the whole-circuit
-runs since. The earlier false-alarm runs were not repeated point by point, so that cause is likely but
-not shown for them; the count at ff moved from 173 to 174 as in the scratch runs. transfer_drift misses at ff and stands in `signoff/pending` after three recorded attempts
-(doc/failures.rst). The noise figure is an estimate from `.noise`, because ngspice has no periodic noise
-analysis, and it comes from the extracted comparator; its schematic value is in the datasheet.
+The false-alarm bench converted at 1.2 V and 27 C and at the four extremes at each corner: 160, 160, 160,
+160 and 159 counts at tt (1.08 V at 0 and 70 C, then 1.32 V at 0 and 70 C), 147 at all five at ss, and
+174, 175, 174, 175 and 174 at ff. The model bench gave 160, 148 and 173 counts from the model against 160, 147 and 174 on transistors. The yield bench's block rows, all met: offset sigma 3.83 mV (at most 5), vref ratio error sigma 0.351 mV (at most 3), release step -1.29 to 1.28 mV at 3 sigma (-4 to 4), step sigma 0.230 count (at most 0.3). All four planted faults were caught (comparator latch by resolve, short delay by non_overlap, reference tap by yield, tamper compare by logic_bench), and core.toml gave SIGNOFF PASS with its via fault caught by LVS; allodet.toml gave SIGNOFF OPEN with transfer_drift alone open. transfer_drift misses at ff and stands in
+`signoff/pending` after three recorded attempts (doc/failures.rst). The noise figure is an estimate from
+`.noise`, because ngspice has no periodic noise analysis, and it comes from the extracted comparator.
 
 ![Conversion at tt](doc/figures/conversion_tt.png)
 
@@ -130,11 +120,11 @@ gave SIGNOFF PASS in the final CI run, and `signoff/allodet.toml` SIGNOFF OPEN.
 ## Simulation time
 
 CI is judged on two cores against the machine's speed. The final CI run (`taskset -c 0,1 bash .ci/run` in
-a fresh clone with an empty HOME and `CI=true`, 2026-12-24, commit "@COMMIT@") took @W@ s of wall time and
-@CM@ core-minutes, the processor time of every process below `make test`. `../shared/tools/machine-speed`
-printed @MS@ s on the same machine @MS_WHEN@, so CI took @RATIO@ seconds for each second of machine-speed,
-against the aim of 60. The single-conversion deck at tt (`make sim`) took @SIM@ s alone on one core that
-day@SIM_WHEN@.
+a fresh clone with an empty HOME and `CI=true`, 2026-12-24, commit "Drop rows that wrdata prints at one time, where the solver steps by femtoseconds") took 3517 s of wall time and
+110.2 core-minutes, the processor time of every process below `make test`. `../shared/tools/machine-speed`
+printed 77.8 s on the same machine two hours before the run (70.0 s that morning), so CI took 45 (50 against the morning's figure) seconds for each second of machine-speed,
+against the aim of 60. The single-conversion deck at tt (`make sim`) took 131 s alone on one core that
+day, measured while that CI run held two other cores. For the CI run's first quarter hour, `make wake-mismatch` and `make sim` ran on other cores of the same machine.
 
 A whole-circuit run's time follows the number of devices that every step evaluates (measured on
 2026-12-23: 92% of a run is loading the devices, each MOS transistor about the same). The phase generator
