@@ -296,7 +296,7 @@ supply and temperature extremes, each the smaller of the run at the extreme and 
 1.2 V and 27 C. The widest gap of any cycle was 9.85 ns, at ss, 70 C, 1.08 V.
 
 ``make skew`` runs the single-conversion deck at tt with the logic's clock a quarter cycle (62.5 ns)
-early and late against the block's. On 2026-12-24 both runs counted 160, as without skew, and the
+early and late against the block's. On 2026-12-24 (extracted core) both runs counted 160, as without skew, and the
 narrowest phi1 and ``latch`` pulses of the conversion were 119.2 and 119.5 ns in both, so no phase was
 cut or moved. With the logic late, ``rst`` falls during the first phi1 of COUNT instead of before it,
 which moves no charge because Cp2 and the pin are both at ground then.
@@ -506,7 +506,7 @@ on the high side, a shift of 1 count over supply on either side, against 0.8 cou
 budget for 17 mV. The typical die gave 160 at every supply.
 
 ``make wake-mismatch`` ran the wake bench at ss, 0 C, 1.08 V without mismatch and on three fixed seeds on
-2026-12-24, with the phase generator and harness of this release. Every run gave a first valid
+2026-12-24, with the phase generator and harness of this release (extracted core). Every run gave a first valid
 conversion 17.9 us after ``enable``, with its count equal to the next one's: 147 without mismatch and
 146, 147 and 144 on the three seeds. At ``reltol=2e-4`` seed 2 had stopped with 'timestep too small'
 (failure notes, "Runs stopped at reltol 2e-4 with the final phase generator").
