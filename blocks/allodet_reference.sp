@@ -32,7 +32,7 @@ xboost_pass_p vref boost_b boost_middle vdd sg13_lv_pmos w=4u l=0.13u
 
 * filter and discharge
 xfilter vref vss cap_cmim w=62u l=62u     $ 5.8 pf, at least 5 pf at bcs against comparator kickback
-xdischarge vref enable_b vss vss sg13_lv_nmos w=0.3u l=1u     $ long, for low leakage while on
+xdischarge vref enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u     $ shortest leaks least (halo implants): 0.20 na at ff, 70 c, 0.66 v against 2.68 na at 1 um
 
 * wire estimates
 cw_enable_b enable_b vss 2f
