@@ -33,19 +33,4 @@ xboost_pass_p vref boost_b boost_middle vdd sg13_lv_pmos w=4u l=0.13u
 * filter and discharge
 xfilter vref vss cap_cmim w=62u l=62u     $ 5.8 pf, at least 5 pf at bcs against comparator kickback
 xdischarge vref enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u     $ shortest leaks least (halo implants): 0.20 na at ff, 70 c, 0.66 v against 2.68 na at 1 um
-
-* wire estimates
-cw_enable_b enable_b vss 2f
-cw_boost_b boost_b vss 2f
-cw_boost boost vss 2f
-cw_boost_series boost_series vss 2f
-cw_main_top main_top vss 2f
-cw_main_1 main_1 vss 2f
-cw_main_3 main_3 vss 2f
-cw_main_bottom main_bottom vss 2f
-cw_boost_top boost_top vss 2f
-cw_boost_1 boost_1 vss 2f
-cw_boost_middle boost_middle vss 2f
-cw_boost_3 boost_3 vss 2f
-cw_boost_bottom boost_bottom vss 2f
 .ends
