@@ -69,12 +69,4 @@ xd2 phi2 phi2_b vdd vss allodet_phases_inv                       $ s2 is a 0.3 u
 xg3 low_b latch_off latch vdd vss allodet_phases_nor wn=0.6u wp=2.4u  $ the comparator's 2 um long tail and its clock gates
 xd3 latch latch_b vdd vss allodet_phases_inv
 
-* estimated wiring
-cw_ck_b ck_b vss 2f
-cw_ck ck vss 2f
-cw_late_high_b late_high_b vss 2f
-cw_late_low late_low vss 2f
-cw_low_b low_b vss 2f
-cw_phi1_off phi1_off vss 2f
-cw_latch_off latch_off vss 2f
 .ends
