@@ -18,7 +18,7 @@ build/rtl/allodet_soc.vvp: rtl/allodet_control.sv tb/allodet_soc.sv
 # core layout from the magic scripts; each script saves its cell and writes its gds in build/layout
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE := allodet_transfer allodet_comparator
+CORE := allodet_transfer allodet_comparator allodet_phases
 
 layout: $(CORE:%=build/layout/%.gds)
 
