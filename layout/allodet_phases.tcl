@@ -77,18 +77,18 @@ set nmos_row {
     xhold3_xfn 0.15 0.13 xhold3_x ck_b xhold3_q
     xhold3_xback_xn 0.3 0.13 xhold3_q latch_off vss
     xhold3_xfwd_xn 0.3 0.13 vss xhold3_x latch_off
-    xlow_xnb 0.6 0.13 vss late_high_b xlow_mid
-    xlow_xna 0.6 0.13 xlow_mid ck_b low_b
-    xdelay_high_n 0.15 0.13 late_high_b phi1 vss
-    xdelay_low_n 0.15 15 late_low low_b vss
+    xlow_xna 0.6 0.13 low_b ck_b xlow_mid
+    xlow_xnb 0.6 0.13 xlow_mid late_high_b vss
+    xdelay_high_n 0.15 0.13 vss phi1 late_high_b
+    xdelay_low_n 0.15 15 vss low_b late_low
+    xphi1_n2 0.6 0.13 vss late_low phi1
+    xphi1_n1 0.6 0.13 phi1 ck_b vss
+    xphi1_n3 0.6 0.13 vss phi1_off phi1
+    xd1_xn 0.6 0.13 phi1_b phi1 vss
     xhold2_xtn 0.3 0.13 phi2_on ck xhold2_x
     xhold2_xfn 0.15 0.13 xhold2_x ck_b xhold2_q
     xhold2_xback_xn 0.3 0.13 xhold2_q rst vss
     xhold2_xfwd_xn 0.6 0.13 vss xhold2_x rst
-    xphi1_n1 0.6 0.13 phi1 ck_b vss
-    xphi1_n2 0.6 0.13 vss late_low phi1
-    xphi1_n3 0.6 0.13 phi1 phi1_off vss
-    xd1_xn 0.6 0.13 phi1_b phi1 vss
     xg2_xna 0.3 0.13 phi2 low_b vss
     xg2_xnb 0.3 0.13 vss rst phi2
     xd2_xn 0.3 0.13 phi2_b phi2 vss
@@ -109,15 +109,15 @@ set pmos_row {
     xhold3_xfp 0.15 0.13 xhold3_x ck xhold3_q
     xhold3_xback_xp 0.6 0.13 xhold3_q latch_off vdd
     xhold3_xfwd_xp 0.6 0.13 vdd xhold3_x latch_off
-    xlow_xpb 0.6 0.13 vdd late_high_b low_b
-    xlow_xpa 0.6 0.13 low_b ck_b vdd
-    xdelay_low_p 0.15 0.13 late_low low_b vdd
-    xdelay_high_p 0.15 6 late_high_b phi1 vdd
     xhold2_xtp 0.3 0.13 phi2_on ck_b xhold2_x
     xhold2_xfp 0.15 0.13 xhold2_x ck xhold2_q
     xhold2_xback_xp 0.6 0.13 xhold2_q rst vdd
     xhold2_xfwd_xp 1.2 0.13 vdd xhold2_x rst
+    xlow_xpa 0.6 0.13 vdd ck_b low_b
+    xlow_xpb 0.6 0.13 low_b late_high_b vdd
+    xdelay_high_p 0.15 6 late_high_b phi1 vdd
     xphi1_p1 2 0.13 vdd ck_b phi1_mid1
+    xdelay_low_p 0.15 0.13 vdd low_b late_low
     xphi1_p2 2 0.13 phi1_mid1 late_low phi1_mid2
     xphi1_p3 2 0.13 phi1_mid2 phi1_off phi1
     xd1_xp 1.2 0.13 phi1_b phi1 vdd
@@ -175,24 +175,42 @@ set east [expr {max($nmos_end, $pmos_end) + 0.3}]
 
 # channel tracks, packed from the left edge
 
+# The two delay nodes are charged by 0.15 um devices, so their wiring sets the gaps. They take the
+# lowest track, next to the nmos row, with the track above them kept empty.
+set delay_nets {late_high_b late_low}
+
+proc fits {index from to} {
+    global used track_gap
+    if {![info exists used($index)]} {return 1}
+    foreach {start end} $used($index) {
+        if {$from < $end + $track_gap && $to + $track_gap > $start} {return 0}
+    }
+    return 1
+}
+
 set spans {}
 foreach net [array names stubs] {
     set from [expr {[tcl::mathfunc::min {*}$stubs($net)] - 0.15}]
     set to [expr {[tcl::mathfunc::max {*}$stubs($net)] + 0.15}]
     if {$net in $inputs} {set from $west}
     if {$net in $outputs} {set to $east}
-    lappend spans [list $net $from $to]
+    set extent($net) [list $from $to]
+    if {$net in $delay_nets} {
+        set track($net) 0
+        lappend used(0) $from $to
+        lappend used(1) $from $to
+    } else {
+        lappend spans [list $net $from $to]
+    }
 }
-set track_end {}
 foreach span [lsort -real -index 1 $spans] {
     lassign $span net from to
     set index 0
-    while {$index < [llength $track_end] && [lindex $track_end $index] + $track_gap > $from} {incr index}
-    if {$index == [llength $track_end]} {lappend track_end $to} else {lset track_end $index $to}
+    while {![fits $index $from $to]} {incr index}
+    lappend used($index) $from $to
     set track($net) $index
-    set extent($net) [list $from $to]
 }
-set tracks [llength $track_end]
+set tracks [llength [array names used]]
 puts "channel tracks: $tracks"
 
 set channel [expr {$nmos_edge + 0.75}]
