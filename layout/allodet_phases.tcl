@@ -176,7 +176,7 @@ set east [expr {max($nmos_end, $pmos_end) + 0.3}]
 # channel tracks, packed from the left edge
 
 # The two delay nodes are charged by 0.15 um devices, so their wiring sets the gaps. They take the
-# lowest track, next to the nmos row, with the track above them kept empty.
+# lowest free track, next to the nmos row where they can, with the tracks beside them kept empty.
 set delay_nets {late_high_b late_low}
 
 proc fits {index from to} {
@@ -196,9 +196,10 @@ foreach net [array names stubs] {
     if {$net in $outputs} {set to $east}
     set extent($net) [list $from $to]
     if {$net in $delay_nets} {
-        set track($net) 0
-        lappend used(0) $from $to
-        lappend used(1) $from $to
+        set index 0
+        while {![fits $index $from $to] || ![fits [expr {$index + 1}] $from $to]} {incr index 2}
+        set track($net) $index
+        foreach neighbour [list [expr {$index - 1}] $index [expr {$index + 1}]] {lappend used($neighbour) $from $to}
     } else {
         lappend spans [list $net $from $to]
     }
@@ -210,6 +211,7 @@ foreach span [lsort -real -index 1 $spans] {
     lappend used($index) $from $to
     set track($net) $index
 }
+unset -nocomplain used(-1)
 set tracks [llength [array names used]]
 puts "channel tracks: $tracks"
 
