@@ -77,6 +77,10 @@ set nmos_row {
     xhold3_xfn 0.15 0.13 xhold3_x ck_b xhold3_q
     xhold3_xback_xn 0.3 0.13 xhold3_q latch_off vss
     xhold3_xfwd_xn 0.3 0.13 vss xhold3_x latch_off
+    xhold2_xtn 0.3 0.13 phi2_on ck xhold2_x
+    xhold2_xfn 0.15 0.13 xhold2_x ck_b xhold2_q
+    xhold2_xback_xn 0.3 0.13 xhold2_q rst vss
+    xhold2_xfwd_xn 0.6 0.13 vss xhold2_x rst
     xlow_xna 0.6 0.13 low_b ck_b xlow_mid
     xlow_xnb 0.6 0.13 xlow_mid late_high_b vss
     xdelay_high_n 0.15 0.13 vss phi1 late_high_b
@@ -85,10 +89,6 @@ set nmos_row {
     xphi1_n1 0.6 0.13 phi1 ck_b vss
     xphi1_n3 0.6 0.13 vss phi1_off phi1
     xd1_xn 0.6 0.13 phi1_b phi1 vss
-    xhold2_xtn 0.3 0.13 phi2_on ck xhold2_x
-    xhold2_xfn 0.15 0.13 xhold2_x ck_b xhold2_q
-    xhold2_xback_xn 0.3 0.13 xhold2_q rst vss
-    xhold2_xfwd_xn 0.6 0.13 vss xhold2_x rst
     xg2_xna 0.3 0.13 phi2 low_b vss
     xg2_xnb 0.3 0.13 vss rst phi2
     xd2_xn 0.3 0.13 phi2_b phi2 vss
@@ -146,11 +146,12 @@ set wide_pmos 2.4
 
 # columns: each device at the next free x, its signal contacts jogged outwards to their stubs
 
-proc plan {row type} {
-    global jog gap rails stubs
+proc plan {row type {space {}}} {
+    global jog gap rails stubs right_contact
     set placed {}
     set x 0.0
     foreach {name w l left gate right} $row {
+        if {[dict exists $space $name]} {set x [expr {$x + [dict get $space $name]}]}
         lassign [kit_device $type $w $l] def left_pin right_pin gate_pin
         set left_reach [expr {$left in $rails ? 0.15 : 0.15 + $jog}]
         set right_reach [expr {$right in $rails ? 0.15 : 0.15 + $jog}]
@@ -163,12 +164,21 @@ proc plan {row type} {
         lappend stubs($gate) $gate_x
         lappend placed [list $name $w $def $origin $left_pin $right_pin $gate_pin $left $gate $right]
         set x [expr {$right_x + $right_reach + $gap}]
+        set right_contact($name) $right_x
     }
     return [list $placed [expr {$x - $gap}]]
 }
 
+# The pmos row is shorter by the long nmos less the long pmos. The slack goes in before xphi1_p1, so
+# that the late_low contacts of both delay devices line up.
 lassign [plan $nmos_row nmos] nmos_placed nmos_end
 lassign [plan $pmos_row pmos] pmos_placed pmos_end
+set slack [expr {$right_contact(xdelay_low_n) - $right_contact(xdelay_low_p)}]
+if {$slack > 0} {
+    unset stubs
+    lassign [plan $nmos_row nmos] nmos_placed nmos_end
+    lassign [plan $pmos_row pmos [dict create xphi1_p1 $slack]] pmos_placed pmos_end
+}
 
 set west -0.3
 set east [expr {max($nmos_end, $pmos_end) + 0.3}]
