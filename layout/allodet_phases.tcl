@@ -147,7 +147,7 @@ set wide_pmos 2.4
 # columns: each device at the next free x, its signal contacts jogged outwards to their stubs
 
 proc plan {row type {space {}}} {
-    global jog gap rails stubs right_contact
+    global jog gap rails stubs pull right_contact
     set placed {}
     set x 0.0
     foreach {name w l left gate right} $row {
@@ -159,9 +159,11 @@ proc plan {row type {space {}}} {
         set left_x [expr {$origin + [lindex $left_pin 0]}]
         set right_x [expr {$origin + [lindex $right_pin 0]}]
         set gate_x [expr {$origin + [lindex $gate_pin 0]}]
-        if {$left ni $rails} {lappend stubs($left) [expr {$left_x - $jog}]}
-        if {$right ni $rails} {lappend stubs($right) [expr {$right_x + $jog}]}
-        lappend stubs($gate) $gate_x
+        foreach net [list $left $right $gate] x [list [expr {$left_x - $jog}] [expr {$right_x + $jog}] $gate_x] {
+            if {$net in $rails} continue
+            lappend stubs($net) $x
+            incr pull($net) [expr {$type eq "nmos" ? 1 : -1}]
+        }
         lappend placed [list $name $w $def $origin $left_pin $right_pin $gate_pin $left $gate $right]
         set x [expr {$right_x + $right_reach + $gap}]
         set right_contact($name) $right_x
@@ -175,7 +177,7 @@ lassign [plan $nmos_row nmos] nmos_placed nmos_end
 lassign [plan $pmos_row pmos] pmos_placed pmos_end
 set slack [expr {$right_contact(xdelay_low_n) - $right_contact(xdelay_low_p)}]
 if {$slack > 0} {
-    unset stubs
+    unset stubs pull
     lassign [plan $nmos_row nmos] nmos_placed nmos_end
     lassign [plan $pmos_row pmos [dict create xphi1_p1 $slack]] pmos_placed pmos_end
 }
@@ -186,8 +188,8 @@ set east [expr {max($nmos_end, $pmos_end) + 0.3}]
 # channel tracks, packed from the left edge
 
 # The two delay nodes are charged by 0.15 um devices, so their wiring sets the gaps. They take the
-# lowest free track, next to the nmos row where they can, with the tracks beside them kept empty.
-set delay_nets {late_high_b late_low}
+# lowest free tracks, next to the nmos row where they can, with the tracks beside them kept empty.
+set shielded {late_high_b late_low}
 
 proc fits {index from to} {
     global used track_gap
@@ -205,14 +207,14 @@ foreach net [array names stubs] {
     if {$net in $inputs} {set from $west}
     if {$net in $outputs} {set to $east}
     set extent($net) [list $from $to]
-    if {$net in $delay_nets} {
-        set index 0
-        while {![fits $index $from $to] || ![fits [expr {$index + 1}] $from $to]} {incr index 2}
-        set track($net) $index
-        foreach neighbour [list [expr {$index - 1}] $index [expr {$index + 1}]] {lappend used($neighbour) $from $to}
-    } else {
-        lappend spans [list $net $from $to]
-    }
+    if {$net ni $shielded} {lappend spans [list $net $from $to]}
+}
+foreach net $shielded {
+    lassign $extent($net) from to
+    set index 0
+    while {![fits $index $from $to] || ![fits [expr {$index + 1}] $from $to]} {incr index 2}
+    set track($net) $index
+    foreach neighbour [list [expr {$index - 1}] $index [expr {$index + 1}]] {lappend used($neighbour) $from $to}
 }
 foreach span [lsort -real -index 1 $spans] {
     lassign $span net from to
@@ -224,6 +226,24 @@ foreach span [lsort -real -index 1 $spans] {
 unset -nocomplain used(-1)
 set tracks [llength [array names used]]
 puts "channel tracks: $tracks"
+
+# tracks with more nmos than pmos stubs go lower, for the shortest stubs; the shielded nets and the
+# tracks beside them stay where they are
+set fixed {}
+foreach net $shielded {lappend fixed [expr {$track($net) - 1}] $track($net) [expr {$track($net) + 1}]}
+set free {}
+for {set index 0} {$index < $tracks} {incr index} {
+    if {$index ni $fixed} {lappend free [list $index 0]}
+}
+foreach net [array names track] {
+    set position [lsearch -index 0 $free $track($net)]
+    if {$position >= 0} {lset free $position 1 [expr {[lindex $free $position 1] + $pull($net)}]}
+}
+set slots [lsort -integer [lmap entry $free {lindex $entry 0}]]
+foreach entry [lsort -integer -decreasing -index 1 $free] slot $slots {set moved([lindex $entry 0]) $slot}
+foreach net [array names track] {
+    if {[info exists moved($track($net))]} {set track($net) $moved($track($net))}
+}
 
 set channel [expr {$nmos_edge + 0.75}]
 set pmos_edge [expr {$channel + ($tracks - 1) * $track_pitch + 0.9}]
@@ -250,6 +270,7 @@ proc draw {placed type edge rail_y} {
         select cell [getcell $def child 0 0]
         identify $name
         set centre [expr {$y0 + [lindex $left_pin 1]}]
+        set landing [expr {$edge - $sign * min($w / 2.0, 0.15)}]
 
         foreach net [list $left $right] pin [list $left_pin $right_pin] side {-1 1} {
             set x [expr {$origin + [lindex $pin 0]}]
@@ -258,8 +279,8 @@ proc draw {placed type edge rail_y} {
                 continue
             }
             set stub [expr {$x + $side * $jog}]
-            rect m1 [expr {$stub - $side * 0.15}] [expr {$centre - 0.15}] $x [expr {$centre + 0.15}]
-            terminal $type $stub $centre $net
+            rect m1 [expr {$stub - $side * 0.15}] [expr {$landing - 0.15}] $x [expr {$landing + 0.15}]
+            terminal $type $stub $landing $net
         }
 
         set x [expr {$origin + [lindex $gate_pin 0]}]
