@@ -46,7 +46,7 @@ reltol: deps rtl
 	git ls-files | tar -cf - -T - | tar -xf - -C build/reltol
 	sed -i 's/^\.option method=trap reltol=1e-4 xmu=0.45$$/.option method=trap reltol=1e-5 xmu=0.45/' build/reltol/benches/harness.sp
 	grep -q "reltol=1e-5" build/reltol/benches/harness.sp
-	$(MAKE) -C build/reltol rtl
+	$(MAKE) -C build/reltol rtl layout
 	cd build/reltol && signoff sim $(CONFIG) conversion --corner tt
 
 # records outside ci: the whole circuit at 20 pF at each corner, the wake bench at ss on three

@@ -24,7 +24,7 @@ def main(folder):
     axes.axhline(0, color="gray", linewidth=0.8)
     axes.set_xlabel("transfer")
     axes.set_ylabel("pin - vref at the decision (mV)")
-    axes.set_title("Conversion at tt, 1.2 V, 27 C (schematic)")
+    axes.set_title("Conversion at tt, 1.2 V, 27 C (extracted blocks)")
     axes.grid(True, linewidth=0.3)
     axes.legend()
     figure.tight_layout()
