@@ -96,9 +96,8 @@ Figures
 -------
 
 The figures of every row are given in the README, each with its source and the run that made it. The
-transfer network and the comparator are drawn, and every bench simulates their extracted netlists
-(capacitance only). The reference and the phase generator are schematics with estimated wire loads (2 fF
-on each internal net), and the wiring between blocks carries 10 fF on each net and 50 fF on the pin route.
+four analog blocks are drawn, and every bench simulates their extracted netlists (capacitance only). The
+wiring between blocks carries an estimated 10 fF on each net and 50 fF on the pin route.
 Figures of the model come from Icarus, fed by block decks on that same mixed netlist, and the logic's from
 Icarus and from the routed layout.
 
@@ -311,48 +310,57 @@ gates fell, at tt, ss and ff, with every phase switching during the conversion.
 Energy
 ------
 
-One 10 pF conversion draws 121.4 pJ from the analog supply at tt, 61.3 pJ at ss and 607 pJ at ff
-(``conversion`` bench, extracted core; see the README for the run). The specification judges tt alone.
-At ff the reference stack's subthreshold current rises to 7.3 uA at 1.32 V and 70 C and dominates.
+One 10 pF conversion draws ENERGY_TT pJ from the analog supply at tt, ENERGY_SS pJ at ss and ENERGY_FF pJ at ff
+(``conversion`` bench, four extracted blocks; see the README for the run). The specification judges tt
+alone. At ff the reference stack's subthreshold current rises to 7.3 uA at 1.32 V and 70 C and dominates.
 ``make energy`` splits the energy at tt by block, each block on its own ammeter from the analog supply,
-over the same window as the energy row:
+over the same window as the energy row. The schematic column is the same bench with
+``--schematic``, where the four blocks carry no wiring of their own.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - Energy (pJ)
+     - Extracted (pJ)
+     - Schematic (pJ)
      - Budget (pJ)
    * - phase generator and switch drivers
-     - 60.4
+     - 87.4
+     - 53.9
      - 50
    * - comparator
-     - 22.1
+     - 22.0
+     - 18.3
      - 25
    * - reference
      - 29.9
+     - 31.5
      - 48
    * - transfer network, with the charge into the pin
-     - 7.9
+     - 7.8
+     - 7.8
      - 13
    * - all four
-     - 120.2
+     - 147.1
+     - 111.5
      - 136
 
-The run of ``make energy`` on 2026-12-24 (extracted core, 160 counts) is a separate whole-circuit run
-from the CI run. The phase generator is over its budget (``signoff/pending``). Its six phase nets that
-switch every cycle carry 10 fF of estimated wiring each, about 14 pJ a conversion, and the switch and
-comparator gates that they drive about 6 pJ more. Most of the rest is the gate charge of the two long
-delay devices and the crossover current of the gates that their slow edges feed. The earlier phase
-generator drew 62.8 pJ. A design with tied-on delay devices drew 49.0 pJ but made the whole-circuit runs
-unsound (failure notes, "Phase generator over its energy budget" and "Tied-on delay devices and the
-solver").
+Both runs of ``make energy`` were made on 2026-12-24, separately from the CI run, and counted 160 (extracted)
+and 169 (schematic, whose Cp1 carries no wiring). The phase generator is over its budget (``signoff/pending``). Drawn, it carries
+about 94 fF of its own wiring on nets that switch every cycle, of which the gated clock ``ck_b`` takes
+29 fF along the 54 um row, ``low_b`` 18 fF and phi1 16 fF, and this wiring adds 27 pJ to the 60.4 pJ
+that the schematic with 2 fF estimates drew. The six phase nets that leave the block carry 10 fF of
+estimated wiring each, about 14 pJ a conversion, and the switch and comparator gates that they drive
+about 6 pJ more. Most of the rest is the gate charge of the two long delay devices and the crossover
+current of the gates that their slow edges feed. A design with tied-on delay devices drew 49.0 pJ on the
+schematic but made the whole-circuit runs unsound (failure notes, "Phase generator over its energy
+budget" and "Tied-on delay devices and the solver").
 
 
 Layout
 ------
 
-The core is drawn by two Magic scripts from the kit's device generators (``make layout``).
+The four analog blocks are drawn by Magic scripts from the kit's device generators (``make layout``).
 
 .. list-table::
    :header-rows: 1
@@ -369,10 +377,18 @@ The core is drawn by two Magic scripts from the kit's device generators (``make 
      - 7.50 um by 22.25 um
      - 166.9 um2
      - 39.08 fF
+   * - allodet_reference
+     - 65.02 um by 63.20 um
+     - 4109.3 um2
+     - 190.72 fF
+   * - allodet_phases
+     - 54.06 um by 10.02 um
+     - 541.7 um2
+     - 132.32 fF
 
 The area and wiring figures are signoff's ``area_um2`` and ``wiring_fF`` of the core configuration
-(``signoff run signoff/core.toml`` on 2026-12-23). The two cells together, the drawn analog core, take 1630.7 um2. The reference
-(5.8 pF filter of 62 um square) and the phase generator are not drawn. The control logic's standard cells
+(``signoff run signoff/core.toml`` on 2026-12-24), and the sizes are the bounding boxes of the GDS. The four
+cells take 6281.7 um2, of which the reference's filter sets 4109.3. The control logic's standard cells
 take 4058.8 um2 after clock tree synthesis and timing repair, placed in a core of 8448 um2 sized for 40%
 utilisation (``flow/run.sh`` on 2026-12-23).
 
@@ -383,9 +399,31 @@ MIM to keep its coupling to Cp2 small, which leaves 2.82 fF of wiring and coupli
 comparator the input pair is a common-centroid quad of two rows, each device split into two halves on the
 diagonals, with a dummy at each end of both rows, and the p and n halves of the circuit are mirrored.
 
+In the reference the four main-stack devices (28 um by 1 um, four fingers each) form one row at an 8.3 um
+pitch, in order from vdd, all in one orientation and with a dummy at each end. Each sits in its own n-well,
+whose tap is strapped to the device's source, and each drain and gate strap reaches the next device's tap
+between the wells. The dummies have every terminal and their wells on vdd. The boost stack forms a second
+row of four devices in their own wells, and the switches, the pass pair, the discharge device and the enable
+and boost gates form a row of nmos and a row of pmos above them. The 62 um square filter lies over all of
+it, so the devices are wired on Metal1 to Metal4 below its Metal5 plate, and vref reaches the top plate
+through a TopMetal1 tab. The reference-tap fault moves the one call that taps vref between the second and
+third main devices.
+
+The phase generator is one row of pmos in an n-well over one row of nmos, with a Metal3 channel between
+them in which each net has its own track. nmos terminals rise to their tracks on Metal2 and pmos terminals
+fall on Metal4, so the wiring follows the script's device table. The two long delay devices are single
+straight gates beside the gates that they feed, and their nodes take the lowest tracks with the tracks
+beside them left empty, which holds late_low to 3.2 fF and late_high_b to 2.35 fF of wiring. The clock
+enters on the west edge, and the drivers sit at the east end, where all seven phase and reset ports leave
+on Metal3.
+
 .. image:: figures/allodet_transfer_layout.png
 
 .. image:: figures/allodet_comparator_layout.png
+
+.. image:: figures/allodet_reference_layout.png
+
+.. image:: figures/allodet_phases_layout.png
 
 The pictures are drawn by ``doc/figures/plot_layout.py`` from the GDS that ``make layout`` writes.
 
@@ -548,3 +586,29 @@ simulates the extracted core. ``signoff sim --schematic`` of the ``noise`` and `
    * - step_counts, sigma
      - 0.249
      - 0.230
+
+The reference and the phase generator were drawn on 2026-12-24. Their rows of ``signoff/core.toml`` were
+run with ``--schematic`` the same day, where the schematics carry no wiring of their own, beside the
+extracted runs of ``signoff run signoff/core.toml`` (startup) and of ``signoff sim signoff/core.toml
+transfer`` at each corner (gaps and step, final layout). The energy split is in the section on energy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt / ss / ff
+     - Schematic
+     - Extracted
+   * - settle_us (startup)
+     - 0.385 / 9.08 / 0.052
+     - 0.356 / 9.12 / 0.054
+   * - gap_ns (non_overlap), nominal supply and temperature
+     - 3.63 / 4.40 / 2.96
+     - 6.02 / 7.30 / 4.91
+   * - step_counts, tt
+     - 167.7
+     - 158.9
+
+The schematic phase generator misses the 3 ns gap at ff by 0.04 ns, because without wiring its two delay
+nodes carry only their gates. The extracted delay nodes carry 2.35 and 3.2 fF, which sets the gaps that
+the rows judge. The schematic step is 5.5% above the extracted one for the same reason, the transfer
+network's own wiring on Cp1.

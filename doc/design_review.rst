@@ -7,8 +7,9 @@ reading of the plan added the case S1. The first circuit was then reviewed as ne
 logs, with one conversion profiled, which gave the cases F1 to F5, and the next pieces of work were read
 against the specification, which gave V1 to V5. The built specification was then reviewed as a whole,
 with CI restricted to two cores, which gave G1 to G7, and the plan for the lighter phase generator was read
-for faults between its parts, which gave H1 to H4. G2, G3, G5 and G6 are taken up by later work (the
-reference and phase generator drawn, window mode, margin on wake), which builds their tests. Every other
+for faults between its parts, which gave H1 to H4. G2 and G6 are built with the drawn reference and
+phase generator. G3 and G5 are taken up by later work (window mode, margin on wake), which builds their
+tests. Every other
 covering test or run is built. Where it shows a figure unmet, the row says so and the item stands in
 ``signoff/pending``.
 
@@ -187,8 +188,15 @@ covering test or run is built. Where it shows a figure unmet, the row says so an
      - The reference and the phase generator are schematics with estimated wire loads, and their planted
        faults would stop being simulated once they are drawn.
      - serious
-     - Both blocks drawn by layout scripts, with their faults moved into the scripts (later work).
-     - Built by that work: DRC, LVS and one row on each block in ``signoff/core.toml``.
+     - Both blocks are drawn by Magic scripts (``layout/allodet_reference.tcl``,
+       ``layout/allodet_phases.tcl``), lose their wire estimates and have layout keys in every
+       configuration, so every bench simulates four extracted blocks. The reference-tap fault moves the
+       vref tap in the reference's script, and the short-delay fault draws the two delay devices at
+       0.13 um in the phase generator's.
+     - ``signoff/core.toml``: DRC and LVS of all four cells, row ``startup`` on the reference and row
+       ``non_overlap`` on the phase generator at every corner, and the short-delay fault caught there.
+       ``signoff/allodet.toml``: the reference-tap fault caught by ``yield`` and the short-delay fault by
+       ``non_overlap``.
    * - G3
      - A pin that loses capacitance (a cut trace, a lifted bond, an open pin at about 10 counts) never
        raises TAMPER.
@@ -212,8 +220,10 @@ covering test or run is built. Where it shows a figure unmet, the row says so an
      - The reference's discharge device is 1 um long for low leakage, but the kit's halo implants make a
        longer thin-oxide channel leak more.
      - minor
-     - Sized from a measured leakage before the reference is drawn (later work).
-     - Built by that work.
+     - The device is 0.3 um by 0.13 um. At ff, 70 C and 0.66 V an off 0.3 um wide device leaks 0.20 nA at
+       0.13 um, 1.5 nA at 0.3 um and 2.68 nA at 1 um (operating points of single devices in plain ngspice
+       on 2026-12-24), and the shorter device moved vref by under 0.03 mV at ff.
+     - The reference's comment beside the device, and row ``reference_ratio`` of the ``yield`` bench.
    * - G7
      - The false-alarm bench ran once for each extreme and converted the corner's nominal count again each
        time, 24 whole-circuit conversions and half of CI.

@@ -307,3 +307,40 @@ The next two-core CI run, at ``reltol=1e-4``, lost the conversion bench at ff: i
 wrdata, which prints ten digits, wrote those time points as equal times. ``allodet.measure.read_table``
 now drops a row whose time equals the previous one and still refuses time that falls (tests in
 ``tests/test_measure.py``). The same table then gave 174, 174 and 191 counts.
+
+Coupled delay node in the first drawn phase generator
+-----------------------------------------------------
+
+The first layout of the phase generator (2026-12-24) ran late_low for most of the cell's length beside the
+phi1 and phi1_off tracks, and its extraction put 14 fF on that node, which the 0.15 um by 15 um delay
+device charges. The smallest gap at tt rose to 8.7 ns (``signoff sim signoff/core.toml transfer``). The
+two delay devices now sit beside the gates that they feed, and both delay nodes take the lowest tracks of
+the channel with the tracks beside them left empty, which leaves 3.2 fF on late_low and 2.35 fF on
+late_high_b and gaps of 4.91 to 7.30 ns at the three corners.
+
+Energy of the drawn phase generator
+-----------------------------------
+
+The first drawn phase generator drew 102.1 pJ a conversion at tt, against 60.4 pJ as a schematic with
+2 fF estimates (``make energy`` in a scratch copy with the block's layout key, 2026-12-24). Its own wiring
+on nets that switch every cycle came to about 94 fF, most of it on the gated clock, which runs the 54 um
+length of the row to six latch gates and the two phase gates. Placing each latch's devices together and
+ordering the tracks by their stubs brought it to 87.4 pJ (``make energy``, four extracted blocks). The
+50 pJ budget stays in ``signoff/pending``. A denser cell, with shared diffusion and the latch nets on
+local Metal1, is what would reduce it further.
+
+Short-delay fault shorted two tracks
+------------------------------------
+
+The first layout script of the phase generator allotted channel tracks from the devices' positions, and
+with the two delay devices drawn at 0.13 um, as the planted short-delay fault draws them, late_low and
+late_high_b fell on one track and were shorted. The fault then tested a different circuit from the one it
+names. The two delay nodes now take separate tracks wherever their spans overlap, and the faulted cell
+differs from the clean one in LVS by the two lengths alone.
+
+make reltol without a layout
+----------------------------
+
+``make reltol`` builds a copy of the project under ``build/reltol`` and ran the conversion bench there
+without building the copy's layout, so with every block drawn it stopped at once on a missing GDS. It
+builds the layout of the copy as well now.

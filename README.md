@@ -23,22 +23,29 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
 | --- | --- | --- |
 | transfer network | `blocks/allodet_transfer.sp`, `layout/allodet_transfer.tcl` | S1, Cp1, S2, Cp2, S3, stacked reset switches on the pin and on Cp2; drawn |
 | comparator | `blocks/allodet_comparator.sp`, `layout/allodet_comparator.tcl` | double-tail latch, NMOS input pair, NAND output latch cleared by `rst`; drawn |
-| reference | `blocks/allodet_reference.sp` | four diode-connected PMOS with bodies at their sources, 5.8 pF filter, switched boost stack |
-| phase generator | `blocks/allodet_phases.sp` | 58 transistors: clock gated by `clock_on`, one latch for each phase gate, non-overlap with one minimum-width long device in each delay, switch drivers |
+| reference | `blocks/allodet_reference.sp`, `layout/allodet_reference.tcl` | four diode-connected PMOS with bodies at their sources, 5.8 pF filter, switched boost stack; drawn |
+| phase generator | `blocks/allodet_phases.sp`, `layout/allodet_phases.tcl` | 58 transistors: clock gated by `clock_on`, one latch for each phase gate, non-overlap with one minimum-width long device in each delay, switch drivers; drawn |
 | wiring | `blocks/allodet_analog.sp` | the four blocks and the estimated wiring between them |
 | control | `rtl/allodet_control.sv` | OFF, WAKE (64 cycles), RESET (4 cycles), COUNT; the phase gates and clock enable; count, valid, tamper |
 | model | `model/allodet_frontend.sv`, `model/allodet_count.sv` | real-number model of the analog side, and a top that prints its counts |
 | logic benches | `tb/allodet_control_tb.sv`, `tb/allodet_reset_tb.sv` | self-checking bench around the control and the model, with the pin faults injected by the bench, reset test |
 | flow | `flow/` | the PDK platform's stock OpenROAD flow on the control, to detailed routing |
 
-The transfer network and the comparator are drawn by Magic scripts from the kit's device generators, and
-every bench of both configurations simulates their extracted netlists (capacitance only). The reference and
-the phase generator are schematics with estimated wire loads.
+All four analog blocks are drawn by Magic scripts from the kit's device generators, and every bench of
+both configurations simulates their extracted netlists (capacitance only). Only the wiring between the
+blocks (`blocks/allodet_analog.sp`, 10 fF a net) and the route to the pad (50 fF) stay estimated.
 
 | cell | size | area | extracted wiring |
 | --- | --- | --- | --- |
 | allodet_transfer | 41.92 um by 34.92 um | 1463.8 um2 | 42.87 fF |
 | allodet_comparator | 7.50 um by 22.25 um | 166.9 um2 | 39.08 fF |
+| allodet_reference | 65.02 um by 63.20 um | 4109.3 um2 | 190.72 fF |
+| allodet_phases | 54.06 um by 10.02 um | 541.7 um2 | 132.32 fF |
+| analog total | | 6281.7 um2 | |
+
+The sizes are the cells' bounding boxes in the GDS that `make layout` writes, and the area and wiring are
+signoff's `area_um2` and `wiring_fF` (`signoff run signoff/core.toml`, 2026-12-24). The reference's size is
+set by its filter, whose 62 um square plate lies over its devices.
 
 ## Results
 
@@ -86,8 +93,8 @@ The false-alarm bench converted at 1.2 V and 27 C and at the four extremes at ea
 ![Conversion at tt](doc/figures/conversion_tt.png)
 
 The plot shows pin minus vref at each comparator decision of the 10 pF and 11 pF conversions of the
-conversion bench at tt (schematic, an earlier run before the core was drawn), drawn by
-`doc/figures/plot_conversion.py`.
+conversion bench at tt on the four extracted blocks (`signoff sim signoff/allodet.toml conversion --corner
+tt`, 2026-12-24: 160 and 175 counts, 148.1 pJ), drawn by `doc/figures/plot_conversion.py`.
 
 ## Use
 
@@ -98,7 +105,7 @@ under `$PDK_ROOT`. Python packages (numpy, pytest) are installed by the Makefile
 `doc/figures/` also need matplotlib.
 
 ```
-make layout        # the two core cells in build/layout
+make layout        # the four analog cells in build/layout
 make sim           # one conversion at typical: prints its count and TAMPER
 make test          # what CI runs: the measurement tests, signoff run on signoff/core.toml and signoff/allodet.toml
 make pin20         # the whole circuit with a 20 pF pin at each corner
@@ -114,7 +121,8 @@ make energy        # one 10 pF conversion at tt with its energy split by analog 
 
 `make test` ends with the verdicts of `signoff run`. Only SIGNOFF PASS is signed off. While items stand in
 `signoff/pending`, the verdict is SIGNOFF OPEN, and the design is not released. `signoff/core.toml` (kind
-analog: DRC, LVS, extraction, resolve on the comparator and the effective step on the transfer network)
+analog: DRC, LVS, extraction, resolve on the comparator, the effective step on the transfer network, startup
+on the reference and the non-overlap gap on the phase generator)
 gave SIGNOFF PASS in the final CI run, and `signoff/allodet.toml` SIGNOFF OPEN.
 
 ## Simulation time
@@ -139,7 +147,10 @@ decision probe, and each run stops 0.4 us after its last conversion ends. With `
 about 13% less time, the final phase generator's runs stopped now and then with 'timestep too small'
 (failure notes, "Runs stopped at reltol 2e-4 with the final phase generator"). The transfer bench runs the
 damped trapezoidal rule in place of gear at `reltol=2e-4`, which gave its step, drift and gaps within 0.01
-count and 0.03 ns of gear in two thirds of the time. `make reltol` was not run on the final settings.
+count and 0.03 ns of gear in two thirds of the time. `make reltol`, the conversion bench at tt with `reltol=1e-5` on the four extracted blocks (2026-12-24,
+21 minutes on one core), gave 160, 160 and 175 counts, an interpolated 10 pF crossing of 159.13, 15.344
+counts per pF and 147.7 pJ, against 160, 160 and 175, 159.12, 15.342 and 148.1 pJ at `reltol=1e-4` in the
+same day's `signoff sim signoff/allodet.toml conversion --corner tt`.
 
 ## Documents
 
@@ -149,4 +160,4 @@ count and 0.03 ns of gear in two thirds of the time. `make reltol` was not run o
 | `doc/design_review.rst` | faults found in the plan, their fixes and the tests that cover them |
 | `doc/failures.rst` | design failures met, with cause and fix |
 | `signoff/pending` | rows and parts of the specification that are not met or not built yet |
-| `layout/` | Magic scripts of the two drawn cells |
+| `layout/` | Magic scripts of the four drawn cells |
