@@ -289,15 +289,18 @@ The block has 58 transistors: the clock gate (6), three switched-feedback latche
 nor that gives phi1 and its driver (8), the nand that starts the low-half phases (4), two delay inverters
 (4), and the gates and drivers of phi2 and ``latch`` (12). In each delay inverter only the device that
 times a gap is long, and at the minimum width of 0.15 um: a 6 um pmos from the fall of phi1 to the
-low-half phases, and a 15 um nmos from their end to the next phi1. The gaps from the ``transfer`` bench
-(transfer network extracted, ``signoff sim`` on 2026-12-24) were 3.92 to 4.74 ns at ff, 4.47 to 5.50 ns at tt and 5.24 to 6.59 ns at ss over the four
-supply and temperature extremes, each the smaller of the run at the extreme and the same corner's run at
-1.2 V and 27 C. The widest gap of any cycle was 9.85 ns, at ss, 70 C, 1.08 V.
+low-half phases, and a 15 um nmos from their end to the next phi1. The gaps from the ``transfer`` bench of
+the final CI run (phase generator and transfer network extracted) were 4.20 to 5.12 ns at ff, 4.84 to
+6.02 ns at tt and 5.77 to 7.30 ns at ss over the four supply and temperature extremes, each the smaller of
+the run at the extreme and the same corner's run at 1.2 V and 27 C. The widest gap of any cycle was
+11.0 ns, at ss, 70 C, 1.08 V. The extracted delay nodes carry more capacitance than the schematic's 2 fF
+estimates did, which widened the gaps from 3.92 to 4.74 ns at ff before the block was drawn.
 
 ``make skew`` runs the single-conversion deck at tt with the logic's clock a quarter cycle (62.5 ns)
-early and late against the block's. On 2026-12-24 (extracted core) both runs counted 160, as without skew, and the
-narrowest phi1 and ``latch`` pulses of the conversion were 119.2 and 119.5 ns in both, so no phase was
-cut or moved. With the logic late, ``rst`` falls during the first phi1 of COUNT instead of before it,
+early and late against the block's. On 2026-12-24, with the four blocks extracted, both runs counted 160,
+as without skew, and the narrowest phi1 and ``latch`` pulses of the conversion were 118.5 and 119.2 ns in
+both, so no phase was cut or moved. The same runs with the phase generator and the reference as schematics,
+earlier that day, gave 160 counts and 119.2 and 119.5 ns. With the logic late, ``rst`` falls during the first phi1 of COUNT instead of before it,
 which moves no charge because Cp2 and the pin are both at ground then.
 
 ``make idle`` runs the phase generator with its loads from a power-up in which every gate latch holds
@@ -310,7 +313,7 @@ gates fell, at tt, ss and ff, with every phase switching during the conversion.
 Energy
 ------
 
-One 10 pF conversion draws ENERGY_TT pJ from the analog supply at tt, ENERGY_SS pJ at ss and ENERGY_FF pJ at ff
+One 10 pF conversion draws 148.1 pJ from the analog supply at tt, 81.6 pJ at ss and 647 pJ at ff
 (``conversion`` bench, four extracted blocks; see the README for the run). The specification judges tt
 alone. At ff the reference stack's subthreshold current rises to 7.3 uA at 1.32 V and 70 C and dominates.
 ``make energy`` splits the energy at tt by block, each block on its own ammeter from the analog supply,
@@ -544,10 +547,13 @@ on the high side, a shift of 1 count over supply on either side, against 0.8 cou
 budget for 17 mV. The typical die gave 160 at every supply.
 
 ``make wake-mismatch`` ran the wake bench at ss, 0 C, 1.08 V without mismatch and on three fixed seeds on
-2026-12-24, with the phase generator and harness of this release (extracted core). Every run gave a first valid
-conversion 17.9 us after ``enable``, with its count equal to the next one's: 147 without mismatch and
-146, 147 and 144 on the three seeds. At ``reltol=2e-4`` seed 2 had stopped with 'timestep too small'
-(failure notes, "Runs stopped at reltol 2e-4 with the final phase generator").
+2026-12-24 with the four blocks extracted. Without mismatch and on seeds 1 and 2 the first valid
+conversion came 17.9 us after ``enable``, with 147 counts, equal to the next conversion's. Seed 3 stopped
+with 'timestep too small' at 26.38 us, in its first conversion. Copies of that seed's run with a current
+tolerance of 10 pA, a charge tolerance of 1e-15 C or ``reltol=5e-5`` each converted, to 144 counts in the
+first conversion and the next, at 17.9 us (failure notes, "Seed 3 of the wake bench with the drawn
+blocks"). The same seeds with the phase generator and the reference as schematics, earlier that day, gave
+147 without mismatch and 146, 147 and 144.
 
 Large pin capacitance
 ---------------------

@@ -344,3 +344,15 @@ make reltol without a layout
 ``make reltol`` builds a copy of the project under ``build/reltol`` and ran the conversion bench there
 without building the copy's layout, so with every block drawn it stopped at once on a missing GDS. It
 builds the layout of the copy as well now.
+
+Seed 3 of the wake bench with the drawn blocks
+----------------------------------------------
+
+With all four blocks extracted, seed 3 of ``make wake-mismatch`` (ss, 0 C, 1.08 V, 2026-12-24) stopped with
+'timestep too small' at 26.38 us, 6.5 ns after a rising clock edge in its first conversion, where ngspice
+named the pad's upper ESD diode. Without mismatch and on seeds 1 and 2 the bench converted. Copies of the
+stopped run with ``abstol=1e-11``, with ``chgtol=1e-15`` or with ``reltol=5e-5`` each ran to the end, with
+144 counts in the first two conversions (6.0, 8.7 and 7.1 minutes on one core). The harness is unchanged
+in this release, and its CI run converted every bench. Which of the three settings holds over more seeds
+and corners is not yet known, and an earlier note (``abstol`` alone on the wake deck at 2e-4) shows one
+of them failing later in a run.

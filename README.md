@@ -50,45 +50,59 @@ set by its filter, whose 62 um square plate lies over its devices.
 ## Results
 
 The figures were made by the final CI run (`.ci/run` in a fresh clone on two cores on 2026-12-24 at the
-commit "Drop rows that wrdata prints at one time, where the solver steps by femtoseconds", `signoff run` on `signoff/core.toml` and `signoff/allodet.toml`), except where the
-run column of the text below names another. Each comes from the whole circuit or a block bench with the
-transfer network and the comparator extracted and the reference and the phase generator as schematics
-(signoff labels such a mixed run "on the schematic"), and the control logic in Icarus through d_cosim,
-except where the source column says model, RTL or routed. Figures in parentheses were printed by the same
-runs at a corner that the row does not judge. resolve is the slower of the two signs, false_alarm is the
-largest shift of the four extremes from the corner's count at 1.2 V and 27 C, and transfer_drift and
-non_overlap are the worst of the four extremes at each corner.
+commit "Records on the four drawn blocks: layout keys in the record configurations, make reltol builds the
+copy's layout, conversion plot from an extracted run", `signoff run` on `signoff/core.toml` and
+`signoff/allodet.toml`). Each comes from the whole circuit or a block bench with all four analog blocks
+extracted, and the control logic in Icarus through d_cosim, except where the source column says model,
+RTL or routed. signoff's notes of that run name only kit cells (the block benches' buffers and inverters)
+as simulated from their SPICE netlists, and its table labels the rows of those benches and of the
+project's command benches "met on the schematic". Figures in parentheses were printed by the same runs at
+a corner that the row does not judge. resolve is the slower of the two signs, false_alarm is the largest
+shift of the four extremes from the corner's count at 1.2 V and 27 C, and transfer_drift and non_overlap
+are the worst of the four extremes at each corner.
 
 | row | figure | source | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- | --- |
-| count_typical | conversion.count_10pf | extracted core | 150 to 170 counts, tt | 160 | (147) | (174) |
-| function | conversion.flags_probe | extracted core | at least 1 | 1 | 1 | 1 |
-| probe | conversion.probe_counts | extracted core | at least 10 counts | 15 | 14 | 17 |
-| false_alarm | false_alarm.max_shift_counts | extracted core | at most 3 counts | 1 | 0 | 1 |
-| energy | conversion.energy_pj | extracted core | at most 200 pJ, tt | 121.4 | (61.3) | (607) |
-| wake | wake.wake_us | extracted core | at most 20 us, ss | | 17.9 | |
-| sensitivity (stretch) | conversion.sensitivity_per_pf | extracted core | at least 14.5 counts/pF, tt | 15.37 | (14.04) | (16.88) |
-| yield | yield.count_ratio | model fed by extracted block runs | 0.9 to 1.1 at 3 sigma | 0.974 to 1.026 | | |
+| count_typical | conversion.count_10pf | extracted blocks | 150 to 170 counts, tt | 160 | (147) | (174) |
+| function | conversion.flags_probe | extracted blocks | at least 1 | 1 | 1 | 1 |
+| probe | conversion.probe_counts | extracted blocks | at least 10 counts | 15 | 14 | 17 |
+| false_alarm | false_alarm.max_shift_counts | extracted blocks | at most 3 counts | 1 | 0 | 1 |
+| energy | conversion.energy_pj | extracted blocks | at most 200 pJ, tt | 148.1 | (81.6) | (647) |
+| wake | wake.wake_us | extracted blocks | at most 20 us, ss | | 17.9 | |
+| sensitivity (stretch) | conversion.sensitivity_per_pf | extracted blocks | at least 14.5 counts/pF, tt | 15.34 | (14.03) | (16.85) |
+| yield | yield.count_ratio | model fed by extracted block runs | 0.9 to 1.1 at 3 sigma | 0.968 to 1.028 | | |
 | resolve | comparator.resolve_ns | extracted | at most 125 ns | 4.60 | 6.24 | 4.29 |
 | noise | noise.input_noise_mv | extracted, .noise estimate | at most 0.5 mV rms | 0.213 | 0.189 | 0.242 |
-| startup | reference.settle_us | schematic | at most 20 us | 0.384 | 9.07 | 0.053 |
-| model_agreement | model.error_counts | model against extracted core | at most 3 counts | 0 | 1 | 1 |
+| startup | reference.settle_us | extracted | at most 20 us | 0.389 | 9.12 | 0.046 |
+| model_agreement | model.error_counts | model against extracted blocks | at most 3 counts | 0 | 0 | 1 |
 | logic_bench | logic.failures | RTL and model, Icarus | 0 | 0 | | |
 | logic_reset | logic.unknown_outputs | RTL, Icarus | 0 | 0 | | |
 | setup_slack | flow.setup_slack_ns | routed, slow and fast Liberty | at least 0 ns | 9.719 | | |
 | hold_slack | flow.hold_slack_ns | routed, slow and fast Liberty | at least 0 ns | 0.107 | | |
 | route | flow.route_violations | routed | 0 | 0 | | |
-| repeat (project) | conversion.repeat_counts | extracted core | at most 1 count | 0 | 0 | 0 |
-| transfer_drift (project) | transfer.drift_counts | extracted | at most 0.2 counts | 0.163 | 0.036 | 1.43, unmet |
-| non_overlap (project) | transfer.gap_ns | extracted load | 3 to 15 ns | 4.47 | 5.24 | 3.92 |
-| resolve (core) | comparator.resolve_ns, `core.toml` | extracted | at most 125 ns | 4.64 | 6.26 | 4.33 |
-| step (core) | transfer.step_counts, `core.toml` | extracted | 155 to 170 counts, tt | 158.7 | | |
+| repeat (project) | conversion.repeat_counts | extracted blocks | at most 1 count | 0 | 0 | 0 |
+| transfer_drift (project) | transfer.drift_counts | extracted | at most 0.2 counts | 0.165 | 0.043 | 1.43, unmet |
+| non_overlap (project) | transfer.gap_ns | extracted | 3 to 15 ns | 4.84 | 5.77 | 4.20 |
+| resolve (core) | comparator.resolve_ns, `core.toml` | extracted | at most 125 ns | 4.63 | 6.26 | 4.33 |
+| step (core) | transfer.step_counts, `core.toml` | extracted | 155 to 170 counts, tt | 158.9 | | |
+| startup (core) | reference.settle_us, `core.toml` | extracted reference | at most 20 us | 0.356 | 9.12 | 0.054 |
+| non_overlap (core) | transfer.gap_ns, `core.toml` | extracted phase generator | 3 to 15 ns | 6.02 | 7.30 | 4.91 |
 
-The false-alarm bench converted at 1.2 V and 27 C and at the four extremes at each corner: 160, 160, 160,
-160 and 159 counts at tt (1.08 V at 0 and 70 C, then 1.32 V at 0 and 70 C), 147 at all five at ss, and
-174, 175, 174, 175 and 174 at ff. The model bench gave 160, 148 and 173 counts from the model against 160, 147 and 174 on transistors. The yield bench's block rows, all met: offset sigma 3.83 mV (at most 5), vref ratio error sigma 0.351 mV (at most 3), release step -1.29 to 1.28 mV at 3 sigma (-4 to 4), step sigma 0.230 count (at most 0.3). All four planted faults were caught (comparator latch by resolve, short delay by non_overlap, reference tap by yield, tamper compare by logic_bench), and core.toml gave SIGNOFF PASS with its via fault caught by LVS; allodet.toml gave SIGNOFF OPEN with transfer_drift alone open. transfer_drift misses at ff and stands in
-`signoff/pending` after three recorded attempts (doc/failures.rst). The noise figure is an estimate from
-`.noise`, because ngspice has no periodic noise analysis, and it comes from the extracted comparator.
+The core rows of startup and non_overlap run at each corner's own supply and temperature, and the core
+configuration runs the solver's default method, so its startup figures differ a little from the gear runs
+of `signoff/allodet.toml`. The false-alarm bench converted at 1.2 V and 27 C and at the four extremes at
+each corner: 160, 160, 160, 160 and 159 counts at tt (1.08 V at 0 and 70 C, then 1.32 V at 0 and 70 C),
+147 at all five at ss, and 175, 175, 174, 175 and 174 at ff. The model bench gave 160, 147 and 173 counts
+from the model against 160, 147 and 174 on transistors. The yield bench's block rows, all met: offset
+sigma 4.14 mV (at most 5), vref ratio error sigma 0.325 mV (at most 3), release step -0.89 to 0.91 mV at
+3 sigma (-4 to 4), step sigma 0.230 count (at most 0.3). All four planted faults of
+`signoff/allodet.toml` were caught (comparator latch by resolve, short delay in the phase generator's
+layout script by non_overlap, reference tap in the reference's layout script by yield, tamper compare by
+logic_bench), and `signoff/core.toml` gave SIGNOFF PASS with zero DRC errors, an LVS match of all four
+cells, its via fault caught by LVS and its short-delay fault by non_overlap. `signoff/allodet.toml` gave
+SIGNOFF OPEN with transfer_drift alone open. transfer_drift misses at ff and stands in `signoff/pending`
+after three recorded attempts (doc/failures.rst). The noise figure is an estimate from `.noise`, because
+ngspice has no periodic noise analysis, and it comes from the extracted comparator.
 
 ![Conversion at tt](doc/figures/conversion_tt.png)
 
@@ -128,11 +142,22 @@ gave SIGNOFF PASS in the final CI run, and `signoff/allodet.toml` SIGNOFF OPEN.
 ## Simulation time
 
 CI is judged on two cores against the machine's speed. The final CI run (`taskset -c 0,1 bash .ci/run` in
-a fresh clone with an empty HOME and `CI=true`, 2026-12-24, commit "Drop rows that wrdata prints at one time, where the solver steps by femtoseconds") took 3517 s of wall time and
-110.2 core-minutes, the processor time of every process below `make test`. `../shared/tools/machine-speed`
-printed 77.8 s on the same machine two hours before the run (70.0 s that morning), so CI took 45 (50 against the morning's figure) seconds for each second of machine-speed,
-against the aim of 60. The single-conversion deck at tt (`make sim`) took 131 s alone on one core that
-day, measured while that CI run held two other cores. For the CI run's first quarter hour, `make wake-mismatch` and `make sim` ran on other cores of the same machine.
+a fresh clone with an empty HOME and `CI=true`, 2026-12-24, the commit named under Results) took 4872 s of
+wall time and 150.7 core-minutes, the processor time of every process below `make test`. For most of its
+81 minutes the other six cores of the machine ran record benches (`make energy`, `make reltol`,
+`make wake-mismatch`, `make skew`, `make sim`). `../shared/tools/machine-speed` printed 79.7 s 2 minutes
+after the run started, with the machine loaded in the same way, and 91.5 s alone on an idle machine after
+it ended (77.8 s and 70.0 s earlier that day). Against the figure taken under the same load, CI took 61
+seconds for each second of machine-speed, and against the idle figure 53, about the aim of 60. The
+single-conversion deck at tt (`make sim`) took 228 s alone on one core of the idle machine after the run
+(225 s under load at 09:18), against 131 s before the reference and the phase generator were drawn.
+
+The extracted reference takes most of that rise. Magic extracts each finger as its own device, so the
+reference has 75 MOS devices in every whole-circuit run in place of the schematic's 24, 8 of them the
+fingers of its two shorted dummies. The same single-conversion deck with the reference as a schematic and
+the other three blocks extracted took 163 s (2026-12-24, scratch configuration, one core), while with the phase
+generator as a schematic it took 239 s, so the drawn phase generator (58 devices) costs nothing that shows. Fewer, wider fingers in the reference's two
+stacks would take back about half of those devices.
 
 A whole-circuit run's time follows the number of devices that every step evaluates (measured on
 2026-12-23: 92% of a run is loading the devices, each MOS transistor about the same). The phase generator
