@@ -145,7 +145,7 @@ CI is judged on two cores against the machine's speed. The final CI run (`taskse
 a fresh clone with an empty HOME and `CI=true`, 2026-12-24, the commit named under Results) took 4872 s of
 wall time and 150.7 core-minutes, the processor time of every process below `make test`. For most of its
 81 minutes the other six cores of the machine ran record benches (`make energy`, `make reltol`,
-`make wake-mismatch`, `make skew`, `make sim`). `../shared/tools/machine-speed` printed 79.7 s 2 minutes
+`make wake-mismatch`, `make skew`, `make sim`), scratch copies of a wake run and a helper's logic work. `../shared/tools/machine-speed` printed 79.7 s 2 minutes
 after the run started, with the machine loaded in the same way, and 91.5 s alone on an idle machine after
 it ended (77.8 s and 70.0 s earlier that day). Against the figure taken under the same load, CI took 61
 seconds for each second of machine-speed, and against the idle figure 53, about the aim of 60. The
