@@ -348,11 +348,12 @@ over the same window as the energy row. The schematic column is the same bench w
      - 111.5
      - 136
 
-Both runs of ``make energy`` were made on 2026-12-24, separately from the CI run, and counted 160 (extracted)
-and 169 (schematic, whose Cp1 carries no wiring). The phase generator is over its budget (``signoff/pending``). Drawn, it carries
-about 94 fF of its own wiring on nets that switch every cycle, of which the gated clock ``ck_b`` takes
+``make energy`` and ``signoff sim benches/records.toml energy --corner tt --schematic`` were run on 2026-12-24,
+separately from the CI run, and counted 160 (extracted) and 169 (schematic, whose Cp1 carries no wiring). The phase generator is over its budget (``signoff/pending``). Drawn, it carries
+about 94 fF of its own wiring on nets that switch every cycle (its extraction, ``signoff extract`` on
+2026-12-24), of which the gated clock ``ck_b`` takes
 29 fF along the 54 um row, ``low_b`` 18 fF and phi1 16 fF, and this wiring adds 27 pJ to the 60.4 pJ
-that the schematic with 2 fF estimates drew. The six phase nets that leave the block carry 10 fF of
+that the schematic with 2 fF estimates drew (``make energy`` earlier the same day). The six phase nets that leave the block carry 10 fF of
 estimated wiring each, about 14 pJ a conversion, and the switch and comparator gates that they drive
 about 6 pJ more. Most of the rest is the gate charge of the two long delay devices and the crossover
 current of the gates that their slow edges feed. A design with tied-on delay devices drew 49.0 pJ on the
@@ -416,7 +417,8 @@ The phase generator is one row of pmos in an n-well over one row of nmos, with a
 them in which each net has its own track. nmos terminals rise to their tracks on Metal2 and pmos terminals
 fall on Metal4, so the wiring follows the script's device table. The two long delay devices are single
 straight gates beside the gates that they feed, and their nodes take the lowest tracks with the tracks
-beside them left empty, which holds late_low to 3.2 fF and late_high_b to 2.35 fF of wiring. The clock
+beside them left empty, which holds late_low to 3.2 fF and late_high_b to 2.35 fF of wiring in the cell's extraction
+(``signoff extract``, 2026-12-24). The clock
 enters on the west edge, and the drivers sit at the east end, where all seven phase and reset ports leave
 on Metal3.
 
