@@ -45,6 +45,7 @@ module allodet_count;
         .enable,
         .baseline (9'd0),
         .threshold(6'd5),
+        .window   (1'b0),
         .trip,
         .wake,
         .ref_on,

@@ -6,6 +6,7 @@ module allodet_control (
     input  logic       enable,
     input  logic [8:0] baseline,
     input  logic [5:0] threshold,
+    input  logic       window,
     input  logic       trip,
     output logic       wake,
     output logic       ref_on,
@@ -46,6 +47,8 @@ module allodet_control (
     logic       tripped;
     logic       overflow;
     logic [9:0] limit;
+    logic [8:0] lower;
+    logic       below;
     logic       requested;
 
     // synchronisers
@@ -67,6 +70,10 @@ module allodet_control (
     assign tripped   = trip_sync[1] && (cycles > 10'(LATENCY));
     assign overflow  = (cycles == 10'(COUNT_MAX + LATENCY)) && !tripped;
     assign limit     = 10'(baseline) + 10'(threshold);
+
+    // window mode: the lower bound stops at 0 rather than wrapping when threshold exceeds baseline
+    assign lower     = (9'(threshold) <= baseline) ? baseline - 9'(threshold) : '0;
+    assign below     = window && (transfers <= lower);
 
     // state machine
     // clock_on gates the phase generator's clock. it is held on while rst_n is low and rises
@@ -136,7 +143,7 @@ module allodet_control (
                             rst_req <= 1'b1;
                             count   <= transfers;
                             valid   <= 1'b1;
-                            tamper  <= overflow || (10'(transfers) >= limit);
+                            tamper  <= overflow || below || (10'(transfers) >= limit);
                         end
                     end
 

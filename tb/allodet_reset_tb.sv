@@ -13,6 +13,7 @@ module allodet_reset_tb;
     logic       enable;
     logic [8:0] baseline;
     logic [5:0] threshold;
+    logic       window;
     logic       trip;
     logic       wake;
     logic       ref_on;
@@ -41,6 +42,7 @@ module allodet_reset_tb;
         .enable,
         .baseline,
         .threshold,
+        .window,
         .trip,
         .wake,
         .ref_on,
@@ -85,6 +87,7 @@ module allodet_reset_tb;
         enable    = 1'bx;
         baseline  = 'x;
         threshold = 'x;
+        window    = 1'bx;
         trip      = 1'bx;
     endtask
 
@@ -110,8 +113,9 @@ module allodet_reset_tb;
 
             // release with random inputs
             // round 1 trips often and toggles enable, round 2 trips now and then, round 3 never
-            // trips, so the count overflows
+            // trips, so the count overflows. window is high in rounds 1 and 3.
             inputs_random();
+            window = 1'(round % 2);
             rst_n = 1'b1;
             for (int cycle = 1; cycle <= RUN_CYCLES; cycle++) begin
                 @(negedge clk);

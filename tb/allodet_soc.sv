@@ -47,6 +47,7 @@ module allodet_soc (
         .enable,
         .baseline,
         .threshold(THRESHOLD),
+        .window   (1'b0),
         .trip,
         .wake,
         .ref_on,
