@@ -29,6 +29,7 @@ module allodet_control_tb;
     logic       enable = 1'b0;
     logic [8:0] baseline = '1;
     logic [5:0] threshold = THRESHOLD;
+    logic       window = 1'b0;
     logic       trip;
     logic       wake;
     logic       ref_on;
@@ -74,6 +75,7 @@ module allodet_control_tb;
         .enable,
         .baseline,
         .threshold,
+        .window,
         .trip,
         .wake,
         .ref_on,
@@ -193,6 +195,17 @@ module allodet_control_tb;
         next_conversion(counted, flagged);
         check_count(what, counted, expected);
         check_tamper(what, flagged, expected_tamper);
+    endtask
+
+    // the same pin with window low, then high
+    task automatic convert_modes(input string what, input real cx, input logic [1:0] fault, input int expected,
+                                 input logic tamper_low, input logic tamper_high);
+        int counted;
+        window = 1'b0;
+        convert($sformatf("%s, window low", what), cx, fault, expected, tamper_low, counted);
+        window = 1'b1;
+        convert($sformatf("%s, window high", what), cx, fault, expected, tamper_high, counted);
+        window = 1'b0;
     endtask
 
     task automatic check_outputs_reset(input string what);
@@ -381,6 +394,7 @@ module allodet_control_tb;
         check($abs(c10 - first_order_count(PIN)) < 3.0,
               $sformatf("expected count %0d at 10 pF is not near the first-order %.1f", c10, first_order_count(PIN)));
         check(c11 - c10 > THRESHOLD, $sformatf("probe moves the count by %0d, not above the threshold", c11 - c10));
+        check(c10 - c9 > THRESHOLD, $sformatf("a loss of 1 pF moves the count by %0d, not above the threshold", c10 - c9));
 
         // power-up, with the model's gate latches unknown until its clock runs
         rst_n = 1'b0;
@@ -483,6 +497,39 @@ module allodet_control_tb;
             check(counted == previous, $sformatf("back to back %0d: count %0d after %0d", k + 1, counted, previous));
             previous = counted;
         end
+
+        // window mode
+        baseline = 9'(c10);
+        convert_modes("10 pF at the baseline", PIN, PIN_OK, c10, 1'b0, 1'b0);
+        convert_modes("probe of 1 pF", PIN + PROBE, PIN_OK, c11, 1'b1, 1'b1);
+        convert_modes("loss of 1 pF", PIN - PROBE, PIN_OK, c9, 1'b0, 1'b1);
+        convert_modes("pin open", 0.0, PIN_OK, c_open, 1'b0, 1'b1);
+        convert_modes("pin shorted to vss", PIN, PIN_TO_VSS, COUNT_MAX, 1'b1, 1'b1);
+        convert_modes("pin shorted to vdd", PIN, PIN_TO_VDD, 1, 1'b0, 1'b1);
+
+        // lower bound edge
+        baseline = 9'(c10 + THRESHOLD);
+        convert_modes("count at baseline - threshold", PIN, PIN_OK, c10, 1'b0, 1'b1);
+        baseline = 9'(c10 + THRESHOLD - 1);
+        convert_modes("count one above baseline - threshold", PIN, PIN_OK, c10, 1'b0, 1'b0);
+
+        // threshold above the baseline, where a wrapped lower bound would flag every count
+        baseline  = 9'(c_open + 10);
+        threshold = 6'(c_open + 20);
+        convert_modes("pin open, threshold above baseline", 0.0, PIN_OK, c_open, 1'b0, 1'b0);
+        convert_modes("pin shorted to vdd, threshold above baseline", PIN, PIN_TO_VDD, 1, 1'b0, 1'b0);
+        threshold = THRESHOLD;
+
+        // window changed between conversions
+        baseline = 9'(c10);
+        window   = 1'b1;
+        convert("loss of 1 pF, window raised", PIN - PROBE, PIN_OK, c9, 1'b1, counted);
+        window = 1'b0;
+        convert("loss of 1 pF, window dropped", PIN - PROBE, PIN_OK, c9, 1'b0, counted);
+        window = 1'b1;
+        convert("loss of 1 pF, window raised again", PIN - PROBE, PIN_OK, c9, 1'b1, counted);
+        window = 1'b0;
+        convert("10 pF, window dropped", PIN, PIN_OK, c10, 1'b0, counted);
 
         check(gate_changes > 0, "no gate change seen by the timing monitor");
 
