@@ -12,7 +12,7 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # inputs on clk, including the release of rst_n
-set synchronous [get_ports {rst_n baseline[*] threshold[*]}]
+set synchronous [get_ports {rst_n baseline[*] threshold[*] window}]
 set_input_delay -max [expr 0.2 * $clk_period] -clock clk $synchronous
 set_input_delay -min 0 -clock clk $synchronous
 
