@@ -82,11 +82,19 @@ def wake(folder, vdd):
     return figures
 
 
+def open_pin(folder, vdd):
+    table = load(folder, "open_pin.txt")
+    found = measure.conversions(table, vdd)
+    if not found:
+        raise measure.TableError("the run ended without a valid conversion")
+    return {"count": found[0].count, "tamper": found[0].tamper}
+
+
 def transfer(folder, vdd):
     return blocks.transfer_figures(Path(folder) / "transfer_corner.txt", Path(folder) / "transfer_nominal.txt", vdd)
 
 
-BENCHES = {"single": single, "conversion": conversion, "wake": wake, "transfer": transfer}
+BENCHES = {"single": single, "conversion": conversion, "wake": wake, "open_pin": open_pin, "transfer": transfer}
 
 
 def main(argv):
