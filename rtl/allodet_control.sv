@@ -47,7 +47,6 @@ module allodet_control (
     logic       tripped;
     logic       overflow;
     logic [9:0] limit;
-    logic [8:0] lower;
     logic       below;
     logic       requested;
 
@@ -71,9 +70,10 @@ module allodet_control (
     assign overflow  = (cycles == 10'(COUNT_MAX + LATENCY)) && !tripped;
     assign limit     = 10'(baseline) + 10'(threshold);
 
-    // window mode: the lower bound stops at 0 rather than wrapping when threshold exceeds baseline
-    assign lower     = (9'(threshold) <= baseline) ? baseline - 9'(threshold) : '0;
-    assign below     = window && (transfers <= lower);
+    // window mode
+    // count <= baseline - threshold is compared as count + threshold <= baseline, which
+    // cannot wrap round, so with threshold above baseline no count of 1 or more is below
+    assign below     = window && (10'(transfers) + 10'(threshold) <= 10'(baseline));
 
     // state machine
     // clock_on gates the phase generator's clock. it is held on while rst_n is low and rises
