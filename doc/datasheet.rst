@@ -2,7 +2,8 @@ Allodet datasheet
 =================
 
 Allodet converts the capacitance of one package pin into a count of 4 MHz clock cycles and raises
-TAMPER when the count exceeds a stored baseline by a threshold. It runs from one supply of 1.08 to 1.32 V
+TAMPER when the count exceeds a stored baseline by a threshold, and in window mode also when it falls
+below the baseline by the threshold. It runs from one supply of 1.08 to 1.32 V
 over 0 to 70 C on IHP SG13G2 thin-oxide devices.
 
 Operation
@@ -16,7 +17,8 @@ its output latch cleared. In COUNT every cycle makes one transfer: Cp1 is charge
 with the pin in phi1, and Cp1 shares with Cp2 in phi2 while the comparator compares the isolated pin with
 vref. The count is the number of phi1 transfers up to the first decision with the pin above vref. COUNT
 ends there or at 511. ``count`` is then updated, ``valid`` is asserted for one cycle, and ``tamper``
-becomes (count >= baseline + threshold) or overflow. A drop of ``enable`` ends the conversion at once, and
+becomes (count >= baseline + threshold) or overflow, or with ``window`` high also (count <= baseline -
+threshold). A drop of ``enable`` ends the conversion at once, and
 ``count`` and ``tamper`` keep their values.
 
 The first conversion starts 66 cycles (16.5 us) after ``enable``. The control logic drives the phase
@@ -25,10 +27,62 @@ clock enable. The phase generator takes each gate through a latch that is open o
 which the phases it gates are off, and runs its clock only while the enable is high, so it draws no
 switching power while the detector is off and holds every phase off with ``rst`` high.
 
-Only a rise in capacitance is flagged. A count below the baseline, as from a pin that loses capacitance or
-an open pin (about 10 counts), never raises ``tamper``. A pin shorted to ground never reaches vref, so the
-conversion ends at 511 with ``tamper`` high, and a pin shorted to the supply trips at the first decision
-with ``tamper`` low.
+With ``window`` low only a rise in capacitance is flagged. A count below the baseline, as from a cut
+trace, a lifted bond or an open pin, never raises ``tamper``. With ``window`` high the compare has a lower
+bound of baseline - threshold, and a count at or below it raises ``tamper``, so a pin that loses
+capacitance is flagged. When the threshold exceeds the baseline the lower bound is 0 and does not wrap
+round, and since every conversion counts at least 1 the lower compare then never fires. A pin shorted to
+ground never reaches vref, so its conversion ends at 511 and the overflow raises ``tamper`` in both modes.
+A pin shorted to the supply trips at the first decision.
+
+The table gives the pin conditions against ``tamper`` for a baseline of 160, the 10 pF count at tt, and a
+threshold of 5. The counts on transistors are from the extracted core at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Count at tt
+     - Source of the count
+     - ``tamper``, window low
+     - ``tamper``, window high
+   * - 10 pF, enrolled
+     - 160
+     - conversion bench, final CI run
+     - low
+     - low
+   * - probe, 11 pF
+     - 175
+     - conversion bench, final CI run
+     - high
+     - high
+   * - lost 1 pF, 9 pF
+     - 145
+     - single bench at 9 pF (``signoff sim signoff/allodet.toml single --corner tt --at cpin=9p``, 2026-12-24)
+     - low
+     - high for a threshold up to 15
+   * - open, the pad alone
+     - 11
+     - ``open_pin`` bench (``signoff sim signoff/allodet.toml open_pin --corner tt``, 2026-12-24)
+     - low
+     - high
+   * - shorted to ground
+     - 511, overflow
+     - model (logic bench)
+     - high
+     - high
+   * - shorted to the supply
+     - 1
+     - model (logic bench)
+     - low
+     - high
+
+The logic bench checks every row in both modes, with the counts of its model. On transistors the
+conversion bench shows the first two rows with ``window`` low, and the ``open_pin`` bench shows the open
+pin with ``window`` high. Its wrapper ``tb/allodet_soc_window.sv`` holds a baseline of 160, a threshold of
+5 and ``window`` high, and its pin model is cut to the pad with the kit's ESD pair. In that run the open
+pin counted 11 with ``tamper`` high, against 10 from the logic bench's model. The 9 pF run used the
+ordinary wrapper, so only its count is taken.
 
 Ports
 -----
@@ -57,6 +111,9 @@ Ports
    * - baseline[8:0], threshold[5:0]
      - input
      - tamper compare, held static by the SoC
+   * - window
+     - input
+     - high for window mode, which adds the lower bound of the tamper compare; held static by the SoC
    * - count[8:0], valid, tamper
      - output
      - last conversion
@@ -89,8 +146,8 @@ Timing
      - 4 + 513
      - 129 us
 
-``count``, ``valid`` and ``tamper`` change on the rising edge of clk. ``baseline`` and ``threshold`` are
-read on the edge that ends COUNT and must be held static by the SoC.
+``count``, ``valid`` and ``tamper`` change on the rising edge of clk. ``baseline``, ``threshold`` and ``window``
+are read on the edge that ends COUNT and must be held static by the SoC.
 
 Figures
 -------
@@ -232,7 +289,10 @@ that raises ``tamper``, the threshold at baseline plus threshold minus one and e
 must not raise ``tamper``, the open, grounded and supply-shorted pin, ``trip`` held high through RESET,
 ``enable`` dropped mid-conversion and raised again, ``enable`` dropped in COUNT with every gate and
 ``clock_on`` idle afterwards and the block's latches written first, power-up with the model's latches
-unknown, ``rst_n`` asserted mid-run, and back-to-back conversions. Monitors check on every edge that
+unknown, ``rst_n`` asserted mid-run, and back-to-back conversions. With ``window`` low and then high it
+converts the 10 pF pin, the probe, a loss of 1 pF, the open and both shorted pins, a count at baseline -
+threshold and one above it, and the open and supply-shorted pins with the threshold above the baseline,
+where a wrapped lower bound would flag them. It then changes ``window`` between conversions of a 9 pF pin. Monitors check on every edge that
 ``phi1_on`` changes only on falling edges and the other gates only on rising ones, and that each gate
 equals its request one edge earlier. The bench injects the pin faults by forcing the model's pin voltage
 and the stale decision by forcing its ``trip``, so the model carries no test ports. The expected counts come from the model's recurrence. The reset test
@@ -389,8 +449,9 @@ The four analog blocks are drawn by Magic scripts from the kit's device generato
 The area and wiring figures are signoff's ``area_um2`` and ``wiring_fF`` of the core configuration
 (``signoff run signoff/core.toml`` on 2026-12-24), and the sizes are the bounding boxes of the GDS. The four
 cells take 6281.7 um2, of which the reference's filter sets 4109.3. The control logic's standard cells
-take 4058.8 um2 after clock tree synthesis and timing repair, placed in a core of 8448 um2 sized for 40%
-utilisation (``flow/run.sh`` on 2026-12-23).
+take 5363.4 um2 after clock tree synthesis and timing repair, placed in a core of 11583.1 um2 sized for
+40% utilisation (``signoff sim signoff/allodet.toml flow`` on 2026-12-24, with window mode). The same run
+on the commit before window mode gave 4546.9 um2 in a core of 9765.1 um2.
 
 In the transfer network, Cp1 sits at the centre of a 6 by 5 array of MIM sites, with S1 and S2 in the site
 beside it and the ten Cp2 units around both. A ring of 18 dummy units, their plates tied to vss, surrounds
