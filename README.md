@@ -15,7 +15,7 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
               non-overlap, drivers)                        |    reference VDD/2    |
                   ^ clock_on, phi1_on, phi2_on, latch_on  pad      ^ ref_on, wake  |
                   +------------- conversion control (SystemVerilog) <--------------+
-                                  enable, baseline, threshold --> count, valid, tamper
+                                  enable, baseline, threshold, window --> count, valid, tamper
  bench pin: pad -- ESD diodes (kit) -- Rs 100 ohm -- Cpin 10 pF
 ```
 
@@ -26,7 +26,7 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
 | reference | `blocks/allodet_reference.sp`, `layout/allodet_reference.tcl` | four diode-connected PMOS with bodies at their sources, 5.8 pF filter, switched boost stack; drawn |
 | phase generator | `blocks/allodet_phases.sp`, `layout/allodet_phases.tcl` | 58 transistors: clock gated by `clock_on`, one latch for each phase gate, non-overlap with one minimum-width long device in each delay, switch drivers; drawn |
 | wiring | `blocks/allodet_analog.sp` | the four blocks and the estimated wiring between them |
-| control | `rtl/allodet_control.sv` | OFF, WAKE (64 cycles), RESET (4 cycles), COUNT; the phase gates and clock enable; count, valid, tamper |
+| control | `rtl/allodet_control.sv` | OFF, WAKE (64 cycles), RESET (4 cycles), COUNT; the phase gates and clock enable; count, valid, tamper, with a lower bound on the count while `window` is high |
 | model | `model/allodet_frontend.sv`, `model/allodet_count.sv` | real-number model of the analog side, and a top that prints its counts |
 | logic benches | `tb/allodet_control_tb.sv`, `tb/allodet_reset_tb.sv` | self-checking bench around the control and the model, with the pin faults injected by the bench, reset test |
 | flow | `flow/` | the PDK platform's stock OpenROAD flow on the control, to detailed routing |
@@ -79,6 +79,7 @@ non_overlap are the worst of the four extremes at each corner.
 | hold_slack | flow.hold_slack_ns | routed, slow and fast Liberty | at least 0 ns | 0.107 | | |
 | route | flow.route_violations | routed | 0 | 0 | | |
 | repeat (project) | conversion.repeat_counts | extracted core | at most 1 count | 0 | 0 | 0 |
+| open_pin (project) | open_pin.tamper | extracted core | at least 1, tt | 1 | | |
 | transfer_drift (project) | transfer.drift_counts | extracted | at most 0.2 counts | 0.163 | 0.036 | 1.43, unmet |
 | non_overlap (project) | transfer.gap_ns | extracted load | 3 to 15 ns | 4.47 | 5.24 | 3.92 |
 | resolve (core) | comparator.resolve_ns, `core.toml` | extracted | at most 125 ns | 4.64 | 6.26 | 4.33 |
@@ -89,6 +90,17 @@ The false-alarm bench converted at 1.2 V and 27 C and at the four extremes at ea
 174, 175, 174, 175 and 174 at ff. The model bench gave 160, 148 and 173 counts from the model against 160, 147 and 174 on transistors. The yield bench's block rows, all met: offset sigma 3.83 mV (at most 5), vref ratio error sigma 0.351 mV (at most 3), release step -1.29 to 1.28 mV at 3 sigma (-4 to 4), step sigma 0.230 count (at most 0.3). All four planted faults were caught (comparator latch by resolve, short delay by non_overlap, reference tap by yield, tamper compare by logic_bench), and core.toml gave SIGNOFF PASS with its via fault caught by LVS; allodet.toml gave SIGNOFF OPEN with transfer_drift alone open. transfer_drift misses at ff and stands in
 `signoff/pending` after three recorded attempts (doc/failures.rst). The noise figure is an estimate from
 `.noise`, because ngspice has no periodic noise analysis, and it comes from the extracted comparator.
+
+The control has a window mode (`window` high), in which TAMPER also rises at a count at or below
+`baseline - threshold`, so a pin that loses capacitance is flagged (datasheet, Operation). The open_pin
+row converts once at tt with the pin cut behind the pad, a stored baseline of 160, threshold 5 and
+`window` high. It was made by `signoff sim signoff/allodet.toml open_pin --corner tt` on 2026-12-24 at
+commit "Lower compare as count + threshold <= baseline, which cannot wrap and takes fewer cells", not by
+the final CI run, and counted 11 with TAMPER high in 39 s. At the same commit `signoff sim
+signoff/allodet.toml logic` gave 0 failures with the window cases and 0 unknown outputs, and `signoff sim
+signoff/allodet.toml flow` gave a setup slack of 9.716 ns, a hold slack of 0.102 ns and 0 route
+violations. The planted off-by-one on the lower compare (`tests/faults/window_lower_off_by_one.patch`)
+was applied by hand in a copy of the project, where the logic_bench row failed.
 
 ![Conversion at tt](doc/figures/conversion_tt.png)
 
