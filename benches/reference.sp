@@ -5,7 +5,7 @@ vsupply_reference vdd vdd_reference 0
 
 * enable and wake through kit buffers
 venable_source enable_drive 0 pulse(0 {vdd} 1u 1n 1n 100u 200u)
-vwake_source wake_drive 0 pulse(0 {vdd} 1u 1n 1n 16u 200u)
+vwake_source wake_drive 0 pulse(0 {vdd} 1u 1n 1n 12u 200u)
 renable_source enable_drive enable_in 1k
 rwake_source wake_drive wake_in 1k
 xenable_buffer enable enable_in vdd 0 sg13g2_buf_1
@@ -32,7 +32,7 @@ let settle_us = (vecmax(time * outside) - enable_time) * 1e6
 let vref_ratio = vref_final / v(vdd)[last]
 let supply_ua = i(vsupply_reference)[last] * 1e6
 
-meas tran vref_released find v(vref) at=16.9u
+meas tran vref_released find v(vref) at=12.9u
 if vref_released = 0
   echo "error: vref at the boost release not measured"
   quit 1

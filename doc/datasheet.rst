@@ -10,7 +10,7 @@ Operation
 
 While ``enable`` is low the reference and the phases are off, and the pin is held at ground. After
 ``enable`` rises the control logic synchronises it in two cycles and holds the reference on with its
-wake-up boost for 64 cycles. Conversions then follow back to back. Each begins with four reset cycles, in
+wake-up boost for 48 cycles. Conversions then follow back to back. Each begins with four reset cycles, in
 which the pin and Cp2 are held at ground, Cp1 is charged on every phi1 and the comparator is clocked with
 its output latch cleared. In COUNT every cycle makes one transfer: Cp1 is charged to VDD and Cp2 shares
 with the pin in phi1, and Cp1 shares with Cp2 in phi2 while the comparator compares the isolated pin with
@@ -74,8 +74,8 @@ Timing
      - Cycles of clk
      - Time at 4 MHz
    * - ``enable`` to the first reset (synchroniser and WAKE)
-     - 66
-     - 16.5 us
+     - 50
+     - 12.5 us
    * - reset before each conversion
      - 4
      - 1 us

@@ -20,7 +20,8 @@ module allodet_control (
     output logic       tamper
 );
 
-    localparam int WAKE_CYCLES  = 64;
+    // the drawn reference settles to 1 mV in 9.1 us at ss, 0 C, 1.08 V, and 12 us of boost leaves 3 us
+    localparam int WAKE_CYCLES  = 48;
     localparam int RESET_CYCLES = 4;
 
     // the phase gates follow the requests by one cycle (PHASE_DELAY), so transfer j has its

@@ -13,7 +13,7 @@ module allodet_control_tb;
     localparam real PROBE = 1e-12;
 
     localparam logic [5:0] THRESHOLD   = 6'd5;
-    localparam int         WAKE_CYCLES = 64;
+    localparam int         WAKE_CYCLES = 48;
     localparam int         COUNT_MAX   = 511;
 
     localparam logic [1:0] PIN_OK     = 2'd0;

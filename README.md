@@ -26,7 +26,7 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
 | reference | `blocks/allodet_reference.sp`, `layout/allodet_reference.tcl` | four diode-connected PMOS with bodies at their sources, 5.8 pF filter, switched boost stack; drawn |
 | phase generator | `blocks/allodet_phases.sp`, `layout/allodet_phases.tcl` | 58 transistors: clock gated by `clock_on`, one latch for each phase gate, non-overlap with one minimum-width long device in each delay, switch drivers; drawn |
 | wiring | `blocks/allodet_analog.sp` | the four blocks and the estimated wiring between them |
-| control | `rtl/allodet_control.sv` | OFF, WAKE (64 cycles), RESET (4 cycles), COUNT; the phase gates and clock enable; count, valid, tamper |
+| control | `rtl/allodet_control.sv` | OFF, WAKE (48 cycles), RESET (4 cycles), COUNT; the phase gates and clock enable; count, valid, tamper |
 | model | `model/allodet_frontend.sv`, `model/allodet_count.sv` | real-number model of the analog side, and a top that prints its counts |
 | logic benches | `tb/allodet_control_tb.sv`, `tb/allodet_reset_tb.sv` | self-checking bench around the control and the model, with the pin faults injected by the bench, reset test |
 | flow | `flow/` | the PDK platform's stock OpenROAD flow on the control, to detailed routing |
