@@ -356,3 +356,12 @@ stopped run with ``abstol=1e-11``, with ``chgtol=1e-15`` or with ``reltol=5e-5``
 in this release, and its CI run converted every bench. Which of the three settings holds over more seeds
 and corners is not yet known, and an earlier note (``abstol`` alone on the wake deck at 2e-4) shows one
 of them failing later in a run.
+
+Wake seeds 1 and 2 with a WAKE of 48 cycles
+-------------------------------------------
+
+With WAKE at 48 cycles and all four blocks extracted, ``make wake-mismatch`` (ss, 0 C, 1.08 V, 2026-12-24)
+converted without mismatch (147 and 147 counts, wake 13.9 us) and on seed 3 (144 and 144), and seeds 1
+and 2 stopped with 'timestep too small' at 42.38 and 78.13 us. Copies of both stopped runs converted with
+``abstol=1e-11`` (8.0 and 7.6 minutes on one core), ``chgtol=1e-15`` (11.9 and 12.2) or ``reltol=5e-5``
+(9.6 and 9.5), each to 147 and 147 counts at 13.9 us. The harness is not yet changed.
