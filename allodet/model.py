@@ -17,6 +17,7 @@ PAD = 0.1e-12
 TYPICAL_COUNT = 160
 
 COUNT = re.compile(r"^count = (\S+)$", re.M)
+TAMPER = re.compile(r"^tamper = (\S+)$", re.M)
 
 
 def effective_cp1(step_counts, cp2=CP2, pin=PIN + PAD):
@@ -57,8 +58,22 @@ def counts_printed(output):
     return found
 
 
+def tampers_printed(output):
+    """TAMPER of each conversion as the model's top printed it, 0 or 1."""
+    counts_printed(output)
+    found = TAMPER.findall(output)
+    if not found or any(value not in ("0", "1") for value in found):
+        raise TableError(f"the model printed tamper = {found}")
+    return [int(value) for value in found]
+
+
 def count(folder, values, cpin=PIN, conversions=1):
     """The model's counts at this pin capacitance, compiled with the parameters and run in Icarus."""
+    return counts_printed(run(folder, values, cpin, conversions))
+
+
+def run(folder, values, cpin=PIN, conversions=1):
+    """What the model's top printed at this pin capacitance, compiled with the parameters and run in Icarus."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "allodet_count.vvp"
@@ -72,4 +87,4 @@ def count(folder, values, cpin=PIN, conversions=1):
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise TableError(f"vvp exit code {done.returncode}; see {folder / 'model.log'}")
-    return counts_printed(done.stdout + done.stderr)
+    return done.stdout + done.stderr

@@ -9,7 +9,7 @@ rprobe probe_tip 0 1g
 .model probe_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e13
 
 * wake, two conversions at 10 pF and one at 11 pF, each allowed 10 % over its expected count
-.param run_end={1.1u + (68 + 3*8 + 1.1*count10*(2 + 11.6/10.6)) * 250n}
+.param run_end={1.1u + (52 + 3*8 + 1.1*count10*(2 + 11.6/10.6)) * 250n}
 .tran 5n {run_end}
 .csparam stop_time={run_end}
 .csparam conversions=3

@@ -56,6 +56,7 @@ cdecision decision 0 1n
 * rst_req that ends the last conversion, so its valid pulse is complete, rather than at the .tran's margin
 * of 10 % over the expected count; a run whose conversions never end stops at stop_time. The decks write
 * the simulator's own time points, because linearize would fill the time after the stop up to the .tran's end.
+* Their stop_time counts 52 cycles before the first conversion: WAKE's 48 and RESET's 4.
 .control
 save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref trip decision
 stop when time > 1.2u

@@ -34,7 +34,7 @@ bdecision decision 0 v = (v(xanalog.xcomparator.out_p) - v(xanalog.xcomparator.o
 cdecision decision 0 1n
 
 * wake and one conversion of up to 40 counts; the run stops 0.4 us after the rst_req that ends it
-.param run_end={1.1u + (68 + 8 + 40) * 250n}
+.param run_end={1.1u + (52 + 8 + 40) * 250n}
 .tran 5n {run_end}
 .csparam stop_time={run_end}
 

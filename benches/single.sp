@@ -2,7 +2,7 @@ Allodet single conversion: wake and one conversion, 10 pF unless cpin is set
 
 .include harness.sp
 
-.param run_end={1.1u + (68 + 8 + 1.1*count_pin) * 250n}
+.param run_end={1.1u + (52 + 8 + 1.1*count_pin) * 250n}
 .tran 5n {run_end}
 .csparam stop_time={run_end}
 .csparam conversions=1

@@ -3,7 +3,7 @@ Allodet wake: enable to the first valid conversion
 .include harness.sp
 
 * wake and two conversions, each allowed 10 % over its expected count
-.param run_end={1.1u + (68 + 2*(8 + 1.1*count10)) * 250n}
+.param run_end={1.1u + (52 + 2*(8 + 1.1*count10)) * 250n}
 .tran 5n {run_end}
 .csparam stop_time={run_end}
 .csparam conversions=2

@@ -10,11 +10,15 @@ module allodet_count;
     parameter real    REF_RATIO   = 0.5;
     parameter real    OFFSET      = 0.0;
     parameter integer CONVERSIONS = 1;
+    // the control's static inputs: stored count, tamper margin and window mode
+    parameter integer BASELINE    = 0;
+    parameter integer THRESHOLD   = 5;
+    parameter bit     WINDOW      = 1'b0;
 
     localparam real HALF_PERIOD = 125.0;
 
-    // wake and reset, then reset and a full count of 511 for each conversion, with margin
-    localparam integer CYCLE_LIMIT = 80 + (4 + 520) * CONVERSIONS;
+    // wake (48) and reset, then reset and a full count of 511 for each conversion, with margin
+    localparam integer CYCLE_LIMIT = 64 + (4 + 520) * CONVERSIONS;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -43,9 +47,9 @@ module allodet_count;
         .clk,
         .rst_n,
         .enable,
-        .baseline (9'd0),
-        .threshold(6'd5),
-        .window   (1'b0),
+        .baseline (9'(BASELINE)),
+        .threshold(6'(THRESHOLD)),
+        .window   (WINDOW),
         .trip,
         .wake,
         .ref_on,

@@ -99,3 +99,21 @@ def test_model_offset_raises_the_count(tmp_path):
     # 2.9 mV is one step at the trip, so about one count
     raised = model.count(tmp_path / "raised", values | {"OFFSET": 6e-3})[0]
     assert 1 <= raised - plain <= 3
+
+
+def test_model_flags_a_lost_pin_in_window_mode(tmp_path):
+    # the pad alone counts about 11; with the stored 10 pF count of 160 it is far below 160 - 5
+    values = {"VDD": 1.2, "CP1": 50e-15, "CP2": 500e-15, "CPAD": 0.1e-12, "REF_RATIO": 0.5, "OFFSET": 0.0,
+              "BASELINE": 160, "THRESHOLD": 5}
+    plain = model.run(tmp_path / "plain", values | {"WINDOW": 0}, cpin=0.0)
+    window = model.run(tmp_path / "window", values | {"WINDOW": 1}, cpin=0.0)
+    assert model.counts_printed(plain) == model.counts_printed(window)
+    assert model.counts_printed(window)[0] < 20
+    assert model.tampers_printed(plain) == [0]
+    assert model.tampers_printed(window) == [1]
+
+
+@pytest.mark.parametrize("text", ["count = 11\n", "count = 11\ntamper = x\n"])
+def test_bad_tamper_output_fails(text):
+    with pytest.raises(TableError):
+        model.tampers_printed(text)
