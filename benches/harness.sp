@@ -9,8 +9,12 @@
 * small', and with 1e-4 both converted, to the same count of 147, as did eight more conversions at ss with
 * the pin stepped by 3 fF; gear stopped two of eight such runs (doc/failures.rst). 1e-4 takes about 13%
 * longer. A step cap above the 5 ns of the decks' .tran step stopped runs at ss in the pad's upper ESD
-* diode, so there is none.
-.option method=trap reltol=1e-4 xmu=0.45
+* diode, so there is none. With all four blocks drawn, wake seeds 1 and 2 at ss (WAKE of 48 cycles) and seed 3
+* (WAKE of 64) stopped with 'timestep too small'; abstol 1e-11 (10 pA, against the default 1 pA) converted
+* each of them, as chgtol 1e-15 and reltol 5e-5 also did, and is the only one of the three that does not
+* slow the run: the tt conversion of make sim gave the same count and phase widths in 207 s against 216 s,
+* where chgtol took 322 s and reltol 251 s (scratch copies, one core each, doc/failures.rst).
+.option method=trap reltol=1e-4 xmu=0.45 abstol=1e-11
 
 * At ss, 0 C and reltol 1e-4 the operating point fails on the pad's ESD diodes, whose reverse current is
 * under 1e-17 A. One picoampere per volt on every node cures it and adds 0.6 pA to the pin, 0.001 count.

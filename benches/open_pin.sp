@@ -10,7 +10,7 @@ xesd_down vdd pad vss diodevss_2kv
 .ends
 
 * solver settings of harness.sp
-.option method=trap reltol=1e-4 xmu=0.45
+.option method=trap reltol=1e-4 xmu=0.45 abstol=1e-11
 .option rshunt=1e12
 
 * supplies
