@@ -21,7 +21,7 @@ becomes (count >= baseline + threshold) or overflow, or with ``window`` high als
 threshold). A drop of ``enable`` ends the conversion at once, and
 ``count`` and ``tamper`` keep their values.
 
-The first conversion starts 66 cycles (16.5 us) after ``enable``. The control logic drives the phase
+The first conversion's reset starts 50 cycles (12.5 us) after ``enable``. The control logic drives the phase
 generator with one gate for phi1, one for phi2 and ``rst``, one for the comparator's ``latch``, and a
 clock enable. The phase generator takes each gate through a latch that is open only in the half cycle in
 which the phases it gates are off, and runs its clock only while the enable is high, so it draws no
@@ -36,7 +36,7 @@ ground never reaches vref, so its conversion ends at 511 and the overflow raises
 A pin shorted to the supply trips at the first decision.
 
 The table gives the pin conditions against ``tamper`` for a baseline of 160, the 10 pF count at tt, and a
-threshold of 5. The counts on transistors are from the extracted core at tt.
+threshold of 5. The counts on transistors are from the four extracted blocks at tt.
 
 .. list-table::
    :header-rows: 1
@@ -58,12 +58,12 @@ threshold of 5. The counts on transistors are from the extracted core at tt.
      - high
    * - lost 1 pF, 9 pF
      - 145
-     - single bench at 9 pF (``signoff sim signoff/allodet.toml single --corner tt --at cpin=9p``, 2026-12-24)
+     - single bench at 9 pF (``signoff sim signoff/allodet.toml single --corner tt --at cpin=9p``, 2026-12-24, commit "Harness abstol of 10 pA")
      - low
      - high for a threshold up to 15
    * - open, the pad alone
      - 11
-     - ``open_pin`` bench (``signoff sim signoff/allodet.toml open_pin --corner tt``, 2026-12-24)
+     - ``open_pin`` bench (``signoff sim signoff/allodet.toml open_pin --corner tt``, 2026-12-24, commit "Harness abstol of 10 pA")
      - low
      - high
    * - shorted to ground

@@ -8,9 +8,8 @@ logs, with one conversion profiled, which gave the cases F1 to F5, and the next 
 against the specification, which gave V1 to V5. The built specification was then reviewed as a whole,
 with CI restricted to two cores, which gave G1 to G7, and the plan for the lighter phase generator was read
 for faults between its parts, which gave H1 to H4. G2 and G6 are built with the drawn reference and
-phase generator. G3 and G5 are taken up by later work (window mode, margin on wake), which builds their
-tests. Every other
-covering test or run is built. Where it shows a figure unmet, the row says so and the item stands in
+phase generator, and G3 and G5 with window mode and a WAKE of 48 cycles. Every covering test or run is
+built. Where it shows a figure unmet, the row says so and the item stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -47,7 +46,7 @@ covering test or run is built. Where it shows a figure unmet, the row says so an
        4 mV (1.5 counts) at the first trip, so the first conversion is not valid.
      - serious
      - The main stack's time constant is 8.9 us at ss, 0 C, 1.08 V (budget 15 us), the boost is held for
-       64 cycles, and the step at the boost's release is 0.40 mV sigma (100 fixed-seed operating points
+       the cycles of WAKE (64, and 48 since G5), and the step at the boost's release is 0.40 mV sigma (100 fixed-seed operating points
        in plain ngspice outside CI, schematic).
      - ``reference`` bench (row ``startup``) at every corner, ``wake`` bench (row ``wake``) at ss, the
        ``yield`` bench's rows ``reference_ratio`` and ``release_step`` on 30 fixed seeds, and ``make
@@ -201,9 +200,13 @@ covering test or run is built. Where it shows a figure unmet, the row says so an
      - A pin that loses capacitance (a cut trace, a lifted bond, an open pin at about 10 counts) never
        raises TAMPER.
      - serious
-     - A static ``window`` input that adds the lower bound (later work).
-     - Built by that work: window cases in the logic bench, a planted fault on the lower compare, and a
-       whole-circuit run with an open pin.
+     - A static ``window`` input of the control: with it high TAMPER also rises when count + threshold
+       <= baseline, which cannot wrap round when the threshold exceeds the baseline. The model's top, the
+       flow's constraints and the datasheet take the input.
+     - Row ``logic_bench``, whose cases run in both modes (open pin, a 1 pF loss, a count of exactly
+       baseline - threshold and one above it, threshold over baseline, ``window`` changed between
+       conversions), with ``tests/faults/window_lower_off_by_one.patch`` caught by it; row ``open_pin``, a
+       whole-circuit conversion at tt with the pin cut behind the pad in window mode.
    * - G4
      - ``pin_fault`` and ``stale_trip`` were ports of the real-number model, a view that an SoC team takes
        for its own benches.
@@ -214,8 +217,11 @@ covering test or run is built. Where it shows a figure unmet, the row says so an
    * - G5
      - ``wake`` has 10% of margin at ss, 0 C, 1.08 V, set by the 64 cycles of WAKE.
      - minor
-     - WAKE set from the drawn reference's settling (later work).
-     - Built by that work: the wake bench and the wake bench on three mismatch seeds.
+     - WAKE is 48 cycles (12 us of boost), from the drawn reference's settling in 9.12 us at ss, 0 C,
+       1.08 V, which leaves about 3 us, and the reference bench releases the boost at 12 us to match. The harness's current
+       tolerance is 10 pA, with which the wake seeds that stopped with 'timestep too small' convert.
+     - Row ``wake`` and ``make wake-mismatch`` (three fixed seeds, first count equal to the next); the
+       release step of row ``release_step`` in the ``yield`` bench.
    * - G6
      - The reference's discharge device is 1 um long for low leakage, but the kit's halo implants make a
        longer thin-oxide channel leak more.
