@@ -610,11 +610,11 @@ on the high side, a shift of 1 count over supply on either side, against 0.8 cou
 budget for 17 mV. The typical die gave 160 at every supply.
 
 ``make wake-mismatch`` ran the wake bench at ss, 0 C, 1.08 V without mismatch and on three fixed seeds on
-2026-12-24 with the four blocks extracted. Without mismatch and on seeds 1 and 2 the first valid
-conversion came 17.9 us after ``enable``, with 147 counts, equal to the next conversion's. Seed 3 stopped
-with 'timestep too small' at 26.38 us, in its first conversion. Copies of that seed's run with a current
-tolerance of 10 pA, a charge tolerance of 1e-15 C or ``reltol=5e-5`` each converted, to 144 counts in the
-first conversion and the next, at 17.9 us (failure notes, "Seed 3 of the wake bench with the drawn
+2026-12-24 with the four blocks extracted, a WAKE of 48 cycles and the harness's current tolerance of 10 pA
+(commit "Harness abstol of 10 pA", 712 s on three cores). The first valid conversion came 13.90 us after
+``enable`` in all four runs, and its count equalled the next conversion's: 147 and 147 without mismatch and
+on seeds 1 and 2, 144 and 144 on seed 3. With WAKE at 64 cycles the same bench gave 17.9 us and the same
+counts (seed 3 then in a copy with that tolerance; failure notes, "Seed 3 of the wake bench with the drawn
 blocks"). The same seeds with the phase generator and the reference as schematics, earlier that day, gave
 147 without mismatch and 146, 147 and 144.
 

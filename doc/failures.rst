@@ -352,10 +352,9 @@ With all four blocks extracted, seed 3 of ``make wake-mismatch`` (ss, 0 C, 1.08 
 'timestep too small' at 26.38 us, 6.5 ns after a rising clock edge in its first conversion, where ngspice
 named the pad's upper ESD diode. Without mismatch and on seeds 1 and 2 the bench converted. Copies of the
 stopped run with ``abstol=1e-11``, with ``chgtol=1e-15`` or with ``reltol=5e-5`` each ran to the end, with
-144 counts in the first two conversions (6.0, 8.7 and 7.1 minutes on one core). The harness is unchanged
-in this release, and its CI run converted every bench. Which of the three settings holds over more seeds
-and corners is not yet known, and an earlier note (``abstol`` alone on the wake deck at 2e-4) shows one
-of them failing later in a run.
+144 counts in the first two conversions (6.0, 8.7 and 7.1 minutes on one core). An earlier note
+(``abstol`` alone on the wake deck at 2e-4) had shown one of them failing later in a run, so the harness
+was left unchanged until the next note's runs.
 
 Wake seeds 1 and 2 with a WAKE of 48 cycles
 -------------------------------------------
@@ -364,4 +363,8 @@ With WAKE at 48 cycles and all four blocks extracted, ``make wake-mismatch`` (ss
 converted without mismatch (147 and 147 counts, wake 13.9 us) and on seed 3 (144 and 144), and seeds 1
 and 2 stopped with 'timestep too small' at 42.38 and 78.13 us. Copies of both stopped runs converted with
 ``abstol=1e-11`` (8.0 and 7.6 minutes on one core), ``chgtol=1e-15`` (11.9 and 12.2) or ``reltol=5e-5``
-(9.6 and 9.5), each to 147 and 147 counts at 13.9 us. The harness is not yet changed.
+(9.6 and 9.5), each to 147 and 147 counts at 13.9 us. Fix: the harness takes ``abstol=1e-11`` beside
+``reltol=1e-4``. The tt conversion of ``make sim`` gave the same count and phase widths with it in 207 s
+against 216 s, where ``chgtol=1e-15`` took 322 s and ``reltol=5e-5`` 251 s (scratch copies, one core
+each). With it ``make wake-mismatch`` converted all four runs (147, 147, 147 and 144, each equal to the
+next conversion's count, wake 13.90 us).
