@@ -50,9 +50,8 @@ set by its filter, whose 62 um square plate lies over its devices.
 ## Results
 
 The figures were made by the final CI run (`.ci/run` in a fresh clone on two cores on 2026-12-24 at the
-commit "Records on the four drawn blocks: layout keys in the record configurations, make reltol builds the
-copy's layout, conversion plot from an extracted run", `signoff run` on `signoff/core.toml` and
-`signoff/allodet.toml`). Each comes from the whole circuit or a block bench with all four analog blocks
+commit "Datasheet and design review: window table from the four drawn blocks, first reset at 12.5 us, G3
+and G5 built", `signoff run` on `signoff/core.toml` and `signoff/allodet.toml`). Each comes from the whole circuit or a block bench with all four analog blocks
 extracted, and the control logic in Icarus through d_cosim, except where the source column says model,
 RTL or routed. signoff's notes of that run name only kit cells (the block benches' buffers and inverters)
 as simulated from their SPICE netlists, and its table labels the rows of those benches and of the
@@ -68,7 +67,7 @@ are the worst of the four extremes at each corner.
 | probe | conversion.probe_counts | extracted blocks | at least 10 counts | 15 | 14 | 17 |
 | false_alarm | false_alarm.max_shift_counts | extracted blocks | at most 3 counts | 1 | 0 | 1 |
 | energy | conversion.energy_pj | extracted blocks | at most 200 pJ, tt | 148.1 | (81.6) | (647) |
-| wake | wake.wake_us | extracted blocks | at most 20 us, ss | | 17.9 | |
+| wake | wake.wake_us | extracted blocks | at most 20 us, ss | | 13.90 | |
 | sensitivity (stretch) | conversion.sensitivity_per_pf | extracted blocks | at least 14.5 counts/pF, tt | 15.34 | (14.03) | (16.85) |
 | yield | yield.count_ratio | model fed by extracted block runs | 0.9 to 1.1 at 3 sigma | 0.968 to 1.028 | | |
 | resolve | comparator.resolve_ns | extracted | at most 125 ns | 4.60 | 6.24 | 4.29 |
@@ -78,7 +77,7 @@ are the worst of the four extremes at each corner.
 | logic_bench | logic.failures | RTL and model, Icarus | 0 | 0 | | |
 | logic_reset | logic.unknown_outputs | RTL, Icarus | 0 | 0 | | |
 | setup_slack | flow.setup_slack_ns | routed, slow and fast Liberty | at least 0 ns | 9.719 | | |
-| hold_slack | flow.hold_slack_ns | routed, slow and fast Liberty | at least 0 ns | 0.107 | | |
+| hold_slack | flow.hold_slack_ns | routed, slow and fast Liberty | at least 0 ns | 0.112 | | |
 | route | flow.route_violations | routed | 0 | 0 | | |
 | repeat (project) | conversion.repeat_counts | extracted blocks | at most 1 count | 0 | 0 | 0 |
 | open_pin (project) | open_pin.tamper | extracted blocks | at least 1, tt | 1 | | |
@@ -96,10 +95,10 @@ each corner: 160, 160, 160, 160 and 159 counts at tt (1.08 V at 0 and 70 C, then
 147 at all five at ss, and 175, 175, 174, 175 and 174 at ff. The model bench gave 160, 147 and 173 counts
 from the model against 160, 147 and 174 on transistors. The yield bench's block rows, all met: offset
 sigma 4.14 mV (at most 5), vref ratio error sigma 0.325 mV (at most 3), release step -0.89 to 0.91 mV at
-3 sigma (-4 to 4), step sigma 0.230 count (at most 0.3). All four planted faults of
+3 sigma (-4 to 4), step sigma 0.230 count (at most 0.3). All five planted faults of
 `signoff/allodet.toml` were caught (comparator latch by resolve, short delay in the phase generator's
-layout script by non_overlap, reference tap in the reference's layout script by yield, tamper compare by
-logic_bench), and `signoff/core.toml` gave SIGNOFF PASS with zero DRC errors, an LVS match of all four
+layout script by non_overlap, reference tap in the reference's layout script by yield, tamper compare and
+the off-by-one on window mode's lower compare by logic_bench), and `signoff/core.toml` gave SIGNOFF PASS with zero DRC errors, an LVS match of all four
 cells, its via fault caught by LVS and its short-delay fault by non_overlap. `signoff/allodet.toml` gave
 SIGNOFF OPEN with transfer_drift alone open. transfer_drift misses at ff and stands in `signoff/pending`
 after three recorded attempts (doc/failures.rst). The noise figure is an estimate from `.noise`, because
@@ -108,13 +107,12 @@ ngspice has no periodic noise analysis, and it comes from the extracted comparat
 The control has a window mode (`window` high), in which TAMPER also rises at a count at or below
 `baseline - threshold`, so a pin that loses capacitance is flagged (datasheet, Operation). The open_pin
 row converts once at tt with the pin cut behind the pad, a stored baseline of 160, threshold 5 and
-`window` high. It was made by `signoff sim signoff/allodet.toml open_pin --corner tt` on 2026-12-24 at
-commit "Lower compare as count + threshold <= baseline, which cannot wrap and takes fewer cells", not by
-the final CI run, and counted 11 with TAMPER high in 39 s. At the same commit `signoff sim
-signoff/allodet.toml logic` gave 0 failures with the window cases and 0 unknown outputs, and `signoff sim
-signoff/allodet.toml flow` gave a setup slack of 9.716 ns, a hold slack of 0.102 ns and 0 route
-violations. The planted off-by-one on the lower compare (`tests/faults/window_lower_off_by_one.patch`)
-was applied by hand in a copy of the project, where the logic_bench row failed.
+`window` high, and in the final CI run it counted 11 with TAMPER high. The logic bench's cases of both
+modes are in its row, and the flow of that run places the control with the `window` input. WAKE is 48
+cycles, set from the drawn reference's settling at ss, 0 C, 1.08 V (startup 9.12 us above), so the first
+valid conversion comes 13.90 us after `enable` there, against 17.9 us with 64 cycles. `make
+wake-mismatch` on 2026-12-24 (outside CI, commit "Harness abstol of 10 pA") gave 13.90 us on each of its
+three seeds, with the first count equal to the next: 147, 147 and 144, and 147 without mismatch.
 
 ![Conversion at tt](doc/figures/conversion_tt.png)
 
@@ -154,15 +152,16 @@ gave SIGNOFF PASS in the final CI run, and `signoff/allodet.toml` SIGNOFF OPEN.
 ## Simulation time
 
 CI is judged on two cores against the machine's speed. The final CI run (`taskset -c 0,1 bash .ci/run` in
-a fresh clone with an empty HOME and `CI=true`, 2026-12-24, the commit named under Results) took 4872 s of
-wall time and 150.7 core-minutes, the processor time of every process below `make test`. For most of its
-81 minutes the other six cores of the machine ran record benches (`make energy`, `make reltol`,
-`make wake-mismatch`, `make skew`, `make sim`), scratch copies of a wake run and a helper's logic work. `../shared/tools/machine-speed` printed 79.7 s 2 minutes
-after the run started, with the machine loaded in the same way, and 91.5 s alone on an idle machine after
-it ended (77.8 s and 70.0 s earlier that day). Against the figure taken under the same load, CI took 61
-seconds for each second of machine-speed, and against the idle figure 53, about the aim of 60. The
-single-conversion deck at tt (`make sim`) took 228 s alone on one core of the idle machine after the run
-(225 s under load at 09:18), against 131 s before the reference and the phase generator were drawn.
+a fresh clone with an empty HOME and `CI=true`, 2026-12-24, the commit named under Results) took 4729 s of
+wall time and 145.2 core-minutes, the processor time of every process below `make test`. For its first
+16 minutes three other cores ran `make wake-mismatch`, and for 4 minutes after that one core ran `make
+sim`; the machine was otherwise idle. `../shared/tools/machine-speed` printed 75.2 s 2 minutes after the
+run started and 72.9 s on the idle machine 4 minutes after it ended (79.7 s, 91.5 s, 77.8 s and 70.0 s
+earlier that day). CI took 63 seconds for each second of machine-speed against the figure taken during
+the run and 65 against the one after it, over the aim of 60, and `ci_time` stands in `signoff/pending`.
+The single-conversion deck at tt (`make sim`) took 222 s on one core during the run (16:48), against 228 s
+alone on the idle machine earlier that day and 131 s before the reference and the phase generator were
+drawn. The run before window mode and the shorter WAKE took 4872 s.
 
 The extracted reference takes most of that rise. Magic extracts each finger as its own device, so the
 reference has 75 MOS devices in every whole-circuit run in place of the schematic's 24, 8 of them the
@@ -179,13 +178,13 @@ only gate inputs, whose latches take them half a cycle away from any edge that r
 and trip need no buffer's drive for any row. The false-alarm row converts five times a corner, 15 runs in
 place of 24, side by side on the cores that the bench may use.
 
-The whole-circuit decks run trapezoidal with `reltol=1e-4`, a damped rule (`xmu=0.45`), `xtrtol=7` and the
-decision probe, and each run stops 0.4 us after its last conversion ends. With `reltol=2e-4`, which took
+The whole-circuit decks run trapezoidal with `reltol=1e-4`, `abstol=1e-11`, a damped rule (`xmu=0.45`),
+`xtrtol=7` and the decision probe, and each run stops 0.4 us after its last conversion ends. With `reltol=2e-4`, which took
 about 13% less time, the final phase generator's runs stopped now and then with 'timestep too small'
 (failure notes, "Runs stopped at reltol 2e-4 with the final phase generator"). The transfer bench runs the
 damped trapezoidal rule in place of gear at `reltol=2e-4`, which gave its step, drift and gaps within 0.01
 count and 0.03 ns of gear in two thirds of the time. `make reltol`, the conversion bench at tt with `reltol=1e-5` on the four extracted blocks (2026-12-24,
-21 minutes on one core), gave 160, 160 and 175 counts, an interpolated 10 pF crossing of 159.13, 15.344
+21 minutes on one core, before the harness took `abstol=1e-11`), gave 160, 160 and 175 counts, an interpolated 10 pF crossing of 159.13, 15.344
 counts per pF and 147.7 pJ, against 160, 160 and 175, 159.12, 15.342 and 148.1 pJ at `reltol=1e-4` in the
 same day's `signoff sim signoff/allodet.toml conversion --corner tt`.
 
