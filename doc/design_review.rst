@@ -218,7 +218,7 @@ built. Where it shows a figure unmet, the row says so and the item stands in
      - ``wake`` has 10% of margin at ss, 0 C, 1.08 V, set by the 64 cycles of WAKE.
      - minor
      - WAKE is 48 cycles (12 us of boost), from the drawn reference's settling in 9.12 us at ss, 0 C,
-       1.08 V, which leaves about 3 us, and the reference bench releases the boost at 12 us to match. The harness's current
+       1.08 V, which leaves about 3 us, and the reference bench holds the boost for the same 12 us. The harness's current
        tolerance is 10 pA, with which the wake seeds that stopped with 'timestep too small' convert.
      - Row ``wake`` and ``make wake-mismatch`` (three fixed seeds, first count equal to the next); the
        release step of row ``release_step`` in the ``yield`` bench.
