@@ -44,8 +44,8 @@ test: deps rtl layout
 reltol: deps rtl
 	rm -rf build/reltol && mkdir -p build/reltol
 	git ls-files | tar -cf - -T - | tar -xf - -C build/reltol
-	sed -i 's/^\.option method=trap reltol=1e-4 xmu=0.45 abstol=1e-11$$/.option method=trap reltol=1e-5 xmu=0.45 abstol=1e-11/' build/reltol/benches/harness.sp
-	grep -q "reltol=1e-5" build/reltol/benches/harness.sp
+	sed -i 's/^\.option method=trap reltol=1e-4 xmu=0.45 abstol=1e-11$$/.option method=trap reltol=1e-5 xmu=0.45 abstol=1e-11/' build/reltol/benches/drive.sp
+	grep -q "reltol=1e-5" build/reltol/benches/drive.sp
 	$(MAKE) -C build/reltol rtl layout
 	cd build/reltol && signoff sim $(CONFIG) conversion --corner tt
 

@@ -24,24 +24,10 @@ module allodet_soc_window (
     logic run;
 
     allodet_control control (
-        .clk,
-        .rst_n,
-        .enable,
         .baseline (BASELINE),
         .threshold(THRESHOLD),
         .window   (1'b1),
-        .trip,
-        .wake,
-        .ref_on,
-        .run,
-        .rst_req,
-        .clock_on,
-        .phi1_on,
-        .phi2_on,
-        .latch_on,
-        .count,
-        .valid,
-        .tamper
+        .*
     );
 
 endmodule

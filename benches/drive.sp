@@ -1,0 +1,79 @@
+* whole-circuit drive and run control
+* the including deck names its analog instance xanalog and its pin node pad, and sets stop_time and conversions
+
+* Trapezoidal runs 1.6 times as fast as gear, and xmu=0.45 damps it. With reltol 2e-4 one of the CI run's
+* false-alarm conversions (ss, 1.08 V, 70 C) and seed 2 of the wake bench at ss stopped with 'timestep too
+* small', and with 1e-4 both converted, to the same count of 147, as did eight more conversions at ss with
+* the pin stepped by 3 fF; gear stopped two of eight such runs (doc/failures.rst). 1e-4 takes about 13%
+* longer. A step cap above the 5 ns of the decks' .tran step stopped runs at ss in the pad's upper ESD
+* diode, so there is none. With all four blocks drawn, wake seeds 1 and 2 at ss (WAKE of 48 cycles) and seed 3
+* (WAKE of 64) stopped with 'timestep too small'; abstol 1e-11 (10 pA, against the default 1 pA) converted
+* each of them, as chgtol 1e-15 and reltol 5e-5 also did, and is the only one of the three that does not
+* slow the run: the tt conversion of make sim gave the same count and phase widths in 207 s against 216 s,
+* where chgtol took 322 s and reltol 251 s (scratch copies, one core each, doc/failures.rst).
+.option method=trap reltol=1e-4 xmu=0.45 abstol=1e-11
+
+* At ss, 0 C and reltol 1e-4 the operating point fails on the pad's ESD diodes, whose reverse current is
+* under 1e-17 A. One picoampere per volt on every node cures it and adds 0.6 pA to the pin, 0.001 count.
+.option rshunt=1e12
+
+* supplies: the analog blocks alone on vdda
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* clocks and controls
+* Ideal sources with a clock tree's 200 ps edges drive the block and the logic, so no kit buffer is
+* evaluated at every step. skew moves the logic's clock against the block's, later when positive.
+.param skew=0
+.param skew_delay={skew < 0 ? skew + 250n : skew}
+vclk clk 0 pulse(0 {vdd} 0 200p 200p 124.8n 250n)
+vclk_logic clk_logic 0 pulse(0 {vdd} {skew_delay} 200p 200p 124.8n 250n)
+vrst rst_n 0 pwl(0 0 0.5u 0 0.5002u {vdd})
+ven enable 0 pwl(0 0 1.1u 0 1.1002u {vdd})
+
+* Decision probe, a copy of the comparator's latch outputs that loads nothing. The step control judges
+* a node's error against a charge floor (chgtol, 1e-14 C) above the whole charge of the latch's
+* few-femtofarad outputs, so it let one step of 0.9 ns cross a decision, and the comparator then found
+* the pin above vref at -7 mV, 4 counts early (doc/failures.rst). The copy charges 1 nF, so its error is
+* judged against its own charge and decisions are taken in small steps. It is weighted in from 0.9 vref
+* on the pin, where decisions are close: side by side with chgtol=1e-15, which resolves every decision,
+* it gave the same counts at tt, ss and ff, with 9% more solver iterations at tt against 54%.
+bdecision decision 0 v = (v(xanalog.xcomparator.out_p) - v(xanalog.xcomparator.out_n))
++ * 0.5 * (1 + tanh((v(pad) - 0.9 * v(xanalog.vref)) / 10m))
+cdecision decision 0 1n
+
+* Each deck sets stop_time, the end of its .tran, and conversions. The run stops 0.4 us after the rise of
+* rst_req that ends the last conversion, so its valid pulse is complete, rather than at the .tran's margin
+* of 10 % over the expected count; a run whose conversions never end stops at stop_time. The decks write
+* the simulator's own time points, because linearize would fill the time after the stop up to the .tran's end.
+* Their stop_time counts 52 cycles before the first conversion: WAKE's 48 and RESET's 4.
+.control
+save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref trip decision
+stop when time > 1.2u
+run
+let edges = 0
+let rising = 1
+while edges < 2 * conversions + 1
+  let now = time[length(time) - 1]
+  if now > stop_time - 1e-9
+    break
+  end
+  delete all
+  if rising
+    stop when v(rst_req) > 0.6
+  else
+    stop when v(rst_req) < 0.6
+  end
+  resume
+  let rising = 1 - rising
+  let edges = edges + 1
+end
+let now = time[length(time) - 1]
+if now < stop_time - 1e-9
+  delete all
+  let last = now + 0.4u
+  stop when time > $&last
+  resume
+end
+delete all
+.endc
