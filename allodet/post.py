@@ -54,12 +54,16 @@ def narrowest(table, name, start, end, vdd):
     return min(widths) * 1e9
 
 
-def single(folder, vdd):
-    table = load(folder, "single.txt")
+def first_conversion(table, vdd):
     found = measure.conversions(table, vdd)
     if not found:
         raise measure.TableError("the run ended without a valid conversion")
-    first = found[0]
+    return found[0]
+
+
+def single(folder, vdd):
+    table = load(folder, "single.txt")
+    first = first_conversion(table, vdd)
     return {"count": first.count, "tamper": first.tamper,
             "phi1_narrowest_ns": narrowest(table, "phi1", first.start, first.end, vdd),
             "latch_narrowest_ns": narrowest(table, "latch", first.start, first.end, vdd)}
@@ -83,11 +87,8 @@ def wake(folder, vdd):
 
 
 def open_pin(folder, vdd):
-    table = load(folder, "open_pin.txt")
-    found = measure.conversions(table, vdd)
-    if not found:
-        raise measure.TableError("the run ended without a valid conversion")
-    return {"count": found[0].count, "tamper": found[0].tamper}
+    first = first_conversion(load(folder, "open_pin.txt"), vdd)
+    return {"count": first.count, "tamper": first.tamper}
 
 
 def transfer(folder, vdd):
