@@ -213,29 +213,29 @@ the final CI run (extracted core; see the README for the run) gave:
    * - tt
      - 158.52
      - 0.024
-     - -0.025
+     - -0.021
      - 160
      - 160
      - 0
    * - ss
      - 145.98
-     - 0.513
-     - 0.069
-     - 148
+     - -0.806
+     - 0.010
      - 147
-     - 1
+     - 147
+     - 0
    * - ff
      - 171.63
      - -0.220
-     - 0.041
+     - 0.062
      - 173
      - 174
      - 1
 
 The count is an integer and a decision that lands within a fraction of a millivolt of the comparator's
 threshold can go either way, so the model and the transistors agree to within one count here, against a
-limit of 3. The CI run before the final one gave 173 on transistors at ff; the final one's harness
-resolves the comparator's decisions near the trip (see Figures).
+limit of 3. An earlier CI run gave 173 on transistors at ff and 148 from the model at ss; the harness
+now resolves the comparator's decisions near the trip (see Figures).
 
 ``make sweep`` runs the model from 5 to 20 pF at each corner (``benches/records.toml``), fed by that
 corner's block decks. The run of 2026-12-23, with the earlier phase generator, gave these counts, with the
@@ -276,7 +276,7 @@ slope between neighbouring points:
 The whole circuit on transistors gave 308, 284 and 337 counts at 20 pF (``make pin20``), against the
 model's 310, 286 and 335. The plot is drawn by ``doc/figures/plot_sweep.py`` from the sweep, the
 conversion bench's counts at 10 and 11 pF of a CI run before the final one (it gave 174 and 191 at ff,
-where the final run gave 174 and 190), and ``make pin20`` with the 10 ns step cap, which gave the same 20 pF counts as the final harness.
+as did the final run), and ``make pin20`` with the 10 ns step cap, which gave the same 20 pF counts as the final harness.
 
 .. image:: figures/model_sweep.png
 
@@ -562,9 +562,9 @@ Mismatch and yield
 ------------------
 
 The ``yield`` bench runs three block decks on each of 30 fixed-seed mismatch samples at tt (extracted
-transfer network and comparator) and feeds each sample's figures to the model at 10 pF. The model's count
-over 160, the specification's typical count, is the yield row. A ``signoff sim`` run of the bench on
-2026-12-23 gave:
+transfer network, comparator and reference) and feeds each sample's figures to the model at 10 pF. The
+model's count over 160, the specification's typical count, is the yield row. The final CI run (see the
+README for the run) gave:
 
 .. list-table::
    :header-rows: 1
@@ -575,15 +575,15 @@ over 160, the specification's typical count, is the yield row. A ``signoff sim``
      - Limit
    * - offset_mv
      - sigma
-     - 3.86 mV
+     - 4.14 mV
      - at most 5 mV
    * - ratio_error_mv
      - sigma
-     - 0.351 mV
+     - 0.325 mV
      - at most 3 mV
    * - release_step_mv
      - mean and 3 sigma
-     - -1.29 to 1.28 mV
+     - -0.89 to 0.91 mV
      - -4 to 4 mV
    * - step_counts
      - sigma
@@ -591,11 +591,11 @@ over 160, the specification's typical count, is the yield row. A ``signoff sim``
      - at most 0.3 count
    * - model_count
      - range, sigma
-     - 157 to 162, 1.34 counts
+     - 156 to 162, 1.58 counts
      -
    * - count_ratio
      - mean and 3 sigma
-     - 0.975 to 1.025
+     - 0.968 to 1.028
      - 0.9 to 1.1
 
 The comparator's offset dominates, as the budget expected (1.9 of 2.3 counts in sigma). With the reference
@@ -645,13 +645,13 @@ simulates the extracted core. ``signoff sim --schematic`` of the ``noise`` and `
      - 0.213 / 0.189 / 0.242
    * - offset_mv, sigma of 30 samples
      - 3.87
-     - 3.86
+     - 4.14
    * - ratio_error_mv, sigma
      - 0.351
-     - 0.351
+     - 0.325
    * - release_step_mv, mean and 3 sigma
      - -1.29 to 1.28
-     - -1.29 to 1.28
+     - -0.89 to 0.91
    * - step_counts, sigma
      - 0.249
      - 0.230

@@ -50,8 +50,8 @@ set by its filter, whose 62 um square plate lies over its devices.
 ## Results
 
 The figures were made by the final CI run (`.ci/run` in a fresh clone on two cores on 2026-12-24 at the
-commit "Datasheet and design review: window table from the four drawn blocks, first reset at 12.5 us, G3
-and G5 built", `signoff run` on `signoff/core.toml` and `signoff/allodet.toml`). Each comes from the whole circuit or a block bench with all four analog blocks
+commit "post: one reading of a deck's first conversion for the single and open-pin benches", `signoff run`
+on `signoff/core.toml` and `signoff/allodet.toml`). Each comes from the whole circuit or a block bench with all four analog blocks
 extracted, and the control logic in Icarus through d_cosim, except where the source column says model,
 RTL or routed. signoff's notes of that run name only kit cells (the block benches' buffers and inverters)
 as simulated from their SPICE netlists, and its table labels the rows of those benches and of the
@@ -152,23 +152,31 @@ gave SIGNOFF PASS in the final CI run, and `signoff/allodet.toml` SIGNOFF OPEN.
 ## Simulation time
 
 CI is judged on two cores against the machine's speed. The final CI run (`taskset -c 0,1 bash .ci/run` in
-a fresh clone with an empty HOME and `CI=true`, 2026-12-24, the commit named under Results) took 4729 s of
-wall time and 145.2 core-minutes, the processor time of every process below `make test`. For its first
-16 minutes three other cores ran `make wake-mismatch`, and for 4 minutes after that one core ran `make
-sim`; the machine was otherwise idle. `../shared/tools/machine-speed` printed 75.2 s 2 minutes after the
-run started and 72.9 s on the idle machine 4 minutes after it ended (79.7 s, 91.5 s, 77.8 s and 70.0 s
-earlier that day). CI took 63 seconds for each second of machine-speed against the figure taken during
-the run and 65 against the one after it, over the aim of 60, and `ci_time` stands in `signoff/pending`.
-The single-conversion deck at tt (`make sim`) took 222 s on one core during the run (16:48), against 228 s
-alone on the idle machine earlier that day and 131 s before the reference and the phase generator were
-drawn. The run before window mode and the shorter WAKE took 4872 s.
+a fresh clone with an empty HOME and `CI=true`, 2026-12-24, the commit named under Results) took 3764 s of
+wall time and 113.9 core-minutes, the processor time of every process below `make test`; its spec stage
+of `signoff/allodet.toml` took 2899 s and its faults 712 s. The machine ran nothing else during it but
+one run of `../shared/tools/machine-speed` on another core, which printed 51.3 s a minute after the run
+started; on the idle machine 6 minutes after it ended it printed 43.7 s. CI took 73 seconds for each
+second of machine-speed against the figure taken during the run and 86 against the one after it, over
+the aim of 60, and `ci_time` stands in `signoff/pending`. The single-conversion deck at tt (`make sim`)
+took 133 s on one core on the idle machine just after the run (2026-12-24, 21:42).
 
-The extracted reference takes most of that rise. Magic extracts each finger as its own device, so the
-reference has 75 MOS devices in every whole-circuit run in place of the schematic's 24, 8 of them the
-fingers of its two shorted dummies. The same single-conversion deck with the reference as a schematic and
-the other three blocks extracted took 163 s (2026-12-24, scratch configuration, one core), while with the phase
-generator as a schematic it took 239 s, so the drawn phase generator (58 devices) costs nothing that shows. Fewer, wider fingers in the reference's two
-stacks would take back about half of those devices.
+The CI run before it, on the commit "Datasheet and design review: window table from the four drawn
+blocks, first reset at 12.5 us, G3 and G5 built", took 4729 s and 145.2 core-minutes on a slower machine,
+where machine-speed printed 75.2 s during it and 72.9 s after it (63 and 65 seconds a second) and `make
+sim` took 222 s on one core. It gave the same verdicts, and every figure of the table above, first
+written from that run, is the same in the final one. On this machine `make sim` kept pace with
+machine-speed (3.0 times its figure on both machines), but CI did not (86 times it against 65). The run
+before window mode and the shorter WAKE took 4872 s.
+
+Before the reference and the phase generator were drawn, the same deck took 131 s on an earlier machine,
+and the extracted reference takes most of the rise to 222 s. Magic extracts each finger as its own
+device, so the reference has 75 MOS devices in every whole-circuit run in place of the schematic's 24, 8
+of them the fingers of its two shorted dummies. On the slower machine the single-conversion deck with the
+reference as a schematic and the other three blocks extracted took 163 s against 222 to 228 s drawn
+(2026-12-24, scratch configuration, one core), while with the phase generator as a schematic it took 239
+s, so the drawn phase generator (58 devices) costs nothing that shows. Fewer, wider fingers in the
+reference's two stacks would take back about half of those devices.
 
 A whole-circuit run's time follows the number of devices that every step evaluates (measured on
 2026-12-23: 92% of a run is loading the devices, each MOS transistor about the same). The phase generator
