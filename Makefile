@@ -9,7 +9,7 @@ all: rtl
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest numpy
 
-rtl: build/rtl/allodet_soc.vvp build/rtl/allodet_soc_window.vvp
+rtl: build/rtl/allodet_soc.vvp
 
 build/rtl/%.vvp: rtl/allodet_control.sv tb/%.sv
 	mkdir -p build/rtl

@@ -11,7 +11,8 @@
 .param count10={160/capscale}
 .param count_pin={count10*(cpin + 0.6p)/10.6p}
 
-xlogic vddd 0 clk_logic rst_n enable trip wake ref_on clock_on phi1_on phi2_on latch_on rst_req valid tamper probe
+* window low, and the baseline enrolled from the first conversion
+xlogic vddd 0 clk_logic rst_n enable trip 0 0 wake ref_on clock_on phi1_on phi2_on latch_on rst_req valid tamper probe
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 allodet_control_cosim
 xanalog vdda 0 clk clock_on phi1_on phi2_on latch_on ref_on wake pad trip allodet_analog
 xpin pad vdda 0 allodet_pin cpin={cpin}

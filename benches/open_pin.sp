@@ -2,11 +2,12 @@ Allodet open pin: the pad alone, window mode with a stored baseline of 160, one 
 
 .include ../blocks/allodet_analog.sp
 .include pin.sp
-.include control_window_cosim.sp
+.include control_cosim.sp
 .include drive.sp
 
-xlogic vddd 0 clk_logic rst_n enable trip wake ref_on clock_on phi1_on phi2_on latch_on rst_req valid tamper
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 allodet_control_window_cosim
+* window high, and the baseline of 160 stored at enrolment; no probe is attached
+xlogic vddd 0 clk_logic rst_n enable trip vddd vddd wake ref_on clock_on phi1_on phi2_on latch_on rst_req valid tamper probe
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 allodet_control_cosim
 xanalog vdda 0 clk clock_on phi1_on phi2_on latch_on ref_on wake pad trip allodet_analog
 xpin pad vdda 0 allodet_pin_open
 

@@ -79,10 +79,12 @@ threshold of 5. The counts on transistors are from the four extracted blocks at 
 
 The logic bench checks every row in both modes, with the counts of its model. On transistors the
 conversion bench shows the first two rows with ``window`` low, and the ``open_pin`` bench shows the open
-pin with ``window`` high. Its wrapper ``tb/allodet_soc_window.sv`` holds a baseline of 160, a threshold of
-5 and ``window`` high, and its pin model is cut to the pad with the kit's ESD pair. In that run the open
-pin counted 11 with ``tamper`` high, against 10 from the logic bench's model. The 9 pF run used the
-ordinary wrapper, so only its count is taken.
+pin with ``window`` high. The SoC stand-in of the whole-circuit benches, ``tb/allodet_soc.sv``, takes
+``window`` and a choice of baseline from the deck: the ``open_pin`` bench ties both high, for ``window``
+high and the baseline of 160 stored at enrolment, with a threshold of 5, and its pin model is cut to the
+pad with the kit's ESD pair. In that run the open pin counted 11 with ``tamper`` high, against 10 from the
+logic bench's model. The other benches tie both low, so the stand-in enrols the first conversion's
+count with ``window`` low; the 9 pF run was one of them, so only its count is taken.
 
 Ports
 -----

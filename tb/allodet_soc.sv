@@ -5,6 +5,8 @@ module allodet_soc (
     input  logic       rst_n,
     input  logic       enable,
     input  logic       trip,
+    input  logic       window,  // the control's window input, tied by the deck
+    input  logic       stored,  // high: the baseline stored at enrolment, low: enrol the first conversion
     output logic       wake,
     output logic       ref_on,
     output logic       clock_on,
@@ -19,21 +21,26 @@ module allodet_soc (
 );
 
     localparam logic [5:0] THRESHOLD = 6'd5;
+    // stored at enrolment of a 10 pF pin at tt
+    localparam logic [8:0] STORED_BASELINE = 9'd160;
 
+    logic [8:0] first_count;
     logic [8:0] baseline;
     logic       enrolled;
     logic       run;
 
-    // baseline resets to all ones, so the enrolment conversion can flag only an overflow
+    // first_count resets to all ones, so the enrolment conversion can flag only an overflow
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            baseline <= '1;
-            enrolled <= 1'b0;
+            first_count <= '1;
+            enrolled    <= 1'b0;
         end else if (valid && !enrolled) begin
-            baseline <= count;
-            enrolled <= 1'b1;
+            first_count <= count;
+            enrolled    <= 1'b1;
         end
     end
+
+    assign baseline = stored ? STORED_BASELINE : first_count;
 
     // the bench attaches its probe for every conversion after the second
     always_ff @(posedge clk or negedge rst_n) begin
@@ -47,7 +54,7 @@ module allodet_soc (
         .enable,
         .baseline,
         .threshold(THRESHOLD),
-        .window   (1'b0),
+        .window,
         .trip,
         .wake,
         .ref_on,

@@ -29,6 +29,7 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
 | control | `rtl/allodet_control.sv` | OFF, WAKE (48 cycles), RESET (4 cycles), COUNT; the phase gates and clock enable; count, valid, tamper, with a lower bound on the count while `window` is high |
 | model | `model/allodet_frontend.sv`, `model/allodet_count.sv` | real-number model of the analog side, and a top that prints its counts |
 | logic benches | `tb/allodet_control_tb.sv`, `tb/allodet_reset_tb.sv` | self-checking bench around the control and the model, with the pin faults injected by the bench, reset test |
+| SoC stand-in | `tb/allodet_soc.sv`, `benches/control_cosim.sp` | the control in Icarus inside the whole-circuit benches through d_cosim; `window` and the choice of baseline (enrolled from the first conversion, or 160 stored) are tied by the deck |
 | flow | `flow/` | the PDK platform's stock OpenROAD flow on the control, to detailed routing |
 
 All four analog blocks are drawn by Magic scripts from the kit's device generators, and every bench of
