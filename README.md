@@ -51,8 +51,9 @@ set by its filter, whose 62 um square plate lies over its devices.
 ## Results
 
 The figures were made by the final CI run (`.ci/run` in a fresh clone on two cores on 2026-12-24 at the
-commit "post: one reading of a deck's first conversion for the single and open-pin benches", `signoff run`
-on `signoff/core.toml` and `signoff/allodet.toml`). Each comes from the whole circuit or a block bench with all four analog blocks
+commit "One SoC stand-in for every whole-circuit bench: window and the stored baseline are inputs tied by
+the deck, so the open-pin bench needs no second wrapper or bridge subcircuit", `signoff run` on
+`signoff/core.toml` and `signoff/allodet.toml`). Each comes from the whole circuit or a block bench with all four analog blocks
 extracted, and the control logic in Icarus through d_cosim, except where the source column says model,
 RTL or routed. signoff's notes of that run name only kit cells (the block benches' buffers and inverters)
 as simulated from their SPICE netlists, and its table labels the rows of those benches and of the
@@ -153,21 +154,27 @@ gave SIGNOFF PASS in the final CI run, and `signoff/allodet.toml` SIGNOFF OPEN.
 ## Simulation time
 
 CI is judged on two cores against the machine's speed. The final CI run (`taskset -c 0,1 bash .ci/run` in
-a fresh clone with an empty HOME and `CI=true`, 2026-12-24, the commit named under Results) took 3764 s of
-wall time and 113.9 core-minutes, the processor time of every process below `make test`; its spec stage
-of `signoff/allodet.toml` took 2899 s and its faults 712 s. The machine ran nothing else during it but
-one run of `../shared/tools/machine-speed` on another core, which printed 51.3 s a minute after the run
-started; on the idle machine 6 minutes after it ended it printed 43.7 s. CI took 73 seconds for each
-second of machine-speed against the figure taken during the run and 86 against the one after it, over
-the aim of 60, and `ci_time` stands in `signoff/pending`. The single-conversion deck at tt (`make sim`)
-took 133 s on one core on the idle machine just after the run (2026-12-24, 21:42).
+a fresh clone with an empty HOME and `CI=true`, 2026-12-24, 22:09 to 23:11, the commit named under
+Results) took 3703 s of wall time and 112.2 core-minutes, the processor time of every process below `make
+test`; its spec stage of `signoff/allodet.toml` took 2801 s and its faults 731 s. The machine ran nothing
+else during it but `../shared/tools/machine-speed` on another core, which printed 60.1 s a minute after
+the run started and 65.8 s at its middle; on the idle machine 2 minutes after it ended it printed 65.5 s.
+CI took 62, 56 and 57 seconds for each second of those three figures, against the aim of 60. The same
+tool printed 51.3 s and 43.7 s earlier that evening on the same machine, so its figure moved by half
+within hours, and against those CI would take 72 to 85 seconds a second; `ci_time` stays in
+`signoff/pending` until a run is under 60 against every figure of its day. The single-conversion deck at
+tt (`make sim`) took 182 s on one core on the idle machine just after the run (2026-12-24, 23:14), and
+133 s at 21:42, when machine-speed printed 43.7 s.
 
-The CI run before it, on the commit "Datasheet and design review: window table from the four drawn
-blocks, first reset at 12.5 us, G3 and G5 built", took 4729 s and 145.2 core-minutes on a slower machine,
-where machine-speed printed 75.2 s during it and 72.9 s after it (63 and 65 seconds a second) and `make
-sim` took 222 s on one core. It gave the same verdicts, and every figure of the table above, first
-written from that run, is the same in the final one. On this machine `make sim` kept pace with
-machine-speed (3.0 times its figure on both machines), but CI did not (86 times it against 65). The run
+The CI run before it, on the commit "post: one reading of a deck's first conversion for the single and
+open-pin benches" (20:30 to 21:33, the same machine), took 3764 s and 113.9 core-minutes, with 51.3 s of
+machine-speed during it and 43.7 s after it (73 and 86 seconds a second), and gave the same verdicts and
+the same figures, every value in the `values.csv` of both configurations being equal. The run before that, on the commit
+"Datasheet and design review: window table from the four drawn blocks, first reset at 12.5 us, G3 and G5
+built", took 4729 s and 145.2 core-minutes on a slower machine, where machine-speed printed 75.2 s during
+it and 72.9 s after it (63 and 65 seconds a second) and `make sim` took 222 s on one core. It gave the
+same verdicts, and every figure of the table above, first written from that run, is the same in the final
+one. `make sim` has taken about 3 times the machine-speed figure in each pairing recorded here (2.8 to 3.1). The run
 before window mode and the shorter WAKE took 4872 s.
 
 Before the reference and the phase generator were drawn, the same deck took 131 s on an earlier machine,
