@@ -1,6 +1,6 @@
 """Energy of one 10 pF conversion split by analog block, a record outside CI.
 
-The single-conversion deck runs with each block of allodet_analog on its own 0 V ammeter from the analog
+The single-conversion deck runs with each analog block on its own 0 V ammeter from the analog
 supply, and each block's charge is integrated over the same window as the energy row. Run from the project
 root as 'python3 -m allodet.energy' with the SIGNOFF_ variables set (make energy).
 """
@@ -12,6 +12,9 @@ from allodet import measure, post, runs
 from allodet.measure import TableError
 
 BLOCKS = ["phases", "transfer", "comparator", "reference"]
+# the instance that holds each block in allodet_analog
+HOLDERS = {"phases": "xanalog.xchannel", "transfer": "xanalog.xchannel", "comparator": "xanalog.xchannel",
+           "reference": "xanalog"}
 
 
 def split(lines):
@@ -26,9 +29,9 @@ def split(lines):
             result += [f"x{block} vdd_{block} {instance[2]}", f"vsupply_{block} vdd vdd_{block} 0"]
             continue
         if line.startswith("save "):
-            line += "".join(f" v.xanalog.vsupply_{block}#branch" for block in BLOCKS)
+            line += "".join(f" v.{HOLDERS[block]}.vsupply_{block}#branch" for block in BLOCKS)
         elif line.startswith("let charge = "):
-            line += "".join(f"\nlet charge_{block} = integ(v.xanalog.vsupply_{block}#branch)" for block in BLOCKS)
+            line += "".join(f"\nlet charge_{block} = integ(v.{HOLDERS[block]}.vsupply_{block}#branch)" for block in BLOCKS)
         elif line.startswith("wrdata "):
             line += "".join(f" charge_{block}" for block in BLOCKS)
         result.append(line)

@@ -81,6 +81,20 @@ def level_at(time, signal, when):
     return float(numpy.interp(when, time, signal))
 
 
+def word(table, prefix, when, vdd):
+    """The unsigned value of the nine bits prefix0 to prefix8 at a time."""
+    bits = [level_at(table["time"], table[f"{prefix}{bit}"], when) > vdd / 2 for bit in range(9)]
+    return sum(1 << bit for bit, high in enumerate(bits) if high)
+
+
+def valid_middle(table, conversion, vdd):
+    """The middle of the valid pulse that ends a conversion, where its outputs are read."""
+    falls = [when for when in edges(table["time"], table["valid"], vdd / 2, rising=False) if when > conversion.end]
+    if not falls:
+        raise TableError(f"the valid pulse at {conversion.end * 1e6:.3f} us never falls")
+    return (conversion.end + falls[0]) / 2
+
+
 def conversions(table, vdd):
     """Each conversion that ended with a valid pulse, with its count and tamper, read in the middle of the pulse.
 
@@ -97,11 +111,10 @@ def conversions(table, vdd):
         if fall is None:
             break
         middle = (rise + fall) / 2
-        bits = [level_at(time, table[f"count{bit}"], middle) > half for bit in range(9)]
         earlier = [when for when in starts if when < rise - 0.1e-6]
         if not earlier:
             raise TableError(f"the valid pulse at {rise * 1e6:.3f} us has no reset before it")
-        found.append(Conversion(earlier[-1], rise, sum(1 << bit for bit, high in enumerate(bits) if high),
+        found.append(Conversion(earlier[-1], rise, word(table, "count", middle, vdd),
                                 int(level_at(time, table["tamper"], middle) > half)))
     return found
 

@@ -12,8 +12,11 @@ from allodet import blocks, measure
 
 # columns as the decks name them, by the names that measure uses
 COLUMNS = {name: name for name in ["enable", "rst_req", "valid", "tamper", "charge", *[f"count{bit}" for bit in range(9)]]}
-COLUMNS |= {"phi1": "xanalog.phi1", "latch": "xanalog.latch", "rst": "xanalog.rst", "vref": "xanalog.vref", "pin": "pad"}
+COLUMNS |= {"phi1": "xanalog.xchannel.phi1", "latch": "xanalog.xchannel.latch", "rst": "xanalog.xchannel.rst", "vref": "xanalog.vref", "pin": "pad"}
 COLUMNS |= {"decision": "decision"}
+
+# channel b of the pair decks
+PAIR_COLUMNS = [*[f"count_b{bit}" for bit in range(9)], "pad_b", "decision_b"]
 
 
 def load(folder, name):
@@ -91,11 +94,24 @@ def open_pin(folder, vdd):
     return {"count": first.count, "tamper": first.tamper}
 
 
+def pair_probe(folder, vdd):
+    """Channel a at 11 pF against channel b at 10 pF with equal baselines: both counts, their difference and TAMPER."""
+    table = load(folder, "pair_probe.txt")
+    channel_b = measure.read_table(Path(folder) / "pair_probe.txt", PAIR_COLUMNS)
+    measure.probe_followed(channel_b["decision_b"])
+    first = first_conversion(table, vdd)
+    count_b = measure.word(channel_b, "count_b", measure.valid_middle(table, first, vdd), vdd)
+    return {"count": first.count, "count_b": count_b, "difference_counts": first.count - count_b,
+            "tamper": first.tamper,
+            "energy_pj": measure.energy(table["time"], table["charge"], first.start, first.end, vdd) * 1e12}
+
+
 def transfer(folder, vdd):
     return blocks.transfer_figures(Path(folder) / "transfer_corner.txt", Path(folder) / "transfer_nominal.txt", vdd)
 
 
-BENCHES = {"single": single, "conversion": conversion, "wake": wake, "open_pin": open_pin, "transfer": transfer}
+BENCHES = {"single": single, "conversion": conversion, "wake": wake, "open_pin": open_pin, "pair_probe": pair_probe,
+           "transfer": transfer}
 
 
 def main(argv):

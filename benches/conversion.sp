@@ -18,6 +18,6 @@ rprobe probe_tip 0 1g
 let charge = integ(-vdda#branch)
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.txt enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref charge trip decision
+wrdata conversion.txt enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.xchannel.phi1 xanalog.xchannel.latch xanalog.xchannel.rst xanalog.vref charge trip decision
 .endc
 .end

@@ -38,7 +38,7 @@ ven enable 0 pwl(0 0 1.1u 0 1.1002u {vdd})
 * judged against its own charge and decisions are taken in small steps. It is weighted in from 0.9 vref
 * on the pin, where decisions are close: side by side with chgtol=1e-15, which resolves every decision,
 * it gave the same counts at tt, ss and ff, with 9% more solver iterations at tt against 54%.
-bdecision decision 0 v = (v(xanalog.xcomparator.out_p) - v(xanalog.xcomparator.out_n))
+bdecision decision 0 v = (v(xanalog.xchannel.xcomparator.out_p) - v(xanalog.xchannel.xcomparator.out_n))
 + * 0.5 * (1 + tanh((v(pad) - 0.9 * v(xanalog.vref)) / 10m))
 cdecision decision 0 1n
 
@@ -48,7 +48,7 @@ cdecision decision 0 1n
 * the simulator's own time points, because linearize would fill the time after the stop up to the .tran's end.
 * Their stop_time counts 52 cycles before the first conversion: WAKE's 48 and RESET's 4.
 .control
-save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref trip decision
+save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.xchannel.phi1 xanalog.xchannel.latch xanalog.xchannel.rst xanalog.vref trip decision
 stop when time > 1.2u
 run
 let edges = 0

@@ -11,6 +11,6 @@ Allodet single conversion: wake and one conversion, 10 pF unless cpin is set
 let charge = integ(-vdda#branch)
 set wr_singlescale
 set wr_vecnames
-wrdata single.txt enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref charge decision
+wrdata single.txt enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.xchannel.phi1 xanalog.xchannel.latch xanalog.xchannel.rst xanalog.vref charge decision
 .endc
 .end

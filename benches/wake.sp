@@ -12,6 +12,6 @@ Allodet wake: enable to the first valid conversion
 let charge = integ(-vdda#branch)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.phi1 xanalog.latch xanalog.rst xanalog.vref charge decision
+wrdata wake.txt enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad xanalog.xchannel.phi1 xanalog.xchannel.latch xanalog.xchannel.rst xanalog.vref charge decision
 .endc
 .end

@@ -1,20 +1,11 @@
-* allodet_analog: the four analog blocks wired together
+* allodet_analog: the single variant, one channel and the reference
+
+.include allodet_channel.sp
 
 .subckt allodet_analog vdd vss clk clock_on phi1_on phi2_on latch_on ref_on wake pin trip
-xphases vdd vss clk clock_on phi1_on phi2_on latch_on phi1 phi1_b phi2 phi2_b latch latch_b rst allodet_phases
-xtransfer vdd vss phi1 phi1_b phi2 phi2_b rst pin allodet_transfer
-xcomparator vdd vss latch latch_b pin vref rst trip allodet_comparator
+xchannel vdd vss clk clock_on phi1_on phi2_on latch_on vref pin trip allodet_channel
 xreference vdd vss ref_on wake vref allodet_reference
 
-* estimated wiring between blocks, and the route to the pad
-cw_phi1 phi1 vss 10f
-cw_phi1_b phi1_b vss 10f
-cw_phi2 phi2 vss 10f
-cw_phi2_b phi2_b vss 10f
-cw_latch latch vss 10f
-cw_latch_b latch_b vss 10f
-cw_rst rst vss 10f
+* estimated route of vref to the comparator
 cw_vref vref vss 10f
-cw_trip trip vss 10f
-cw_pin pin vss 50f
 .ends

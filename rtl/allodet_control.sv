@@ -7,16 +7,21 @@ module allodet_control (
     input  logic [8:0] baseline,
     input  logic [5:0] threshold,
     input  logic       window,
+    input  logic       pair,
+    input  logic [8:0] baseline_b,
     input  logic       trip,
+    input  logic       trip_b,
     output logic       wake,
     output logic       ref_on,
     output logic       run,
     output logic       rst_req,
     output logic       clock_on,
+    output logic       clock_on_b,
     output logic       phi1_on,
     output logic       phi2_on,
     output logic       latch_on,
     output logic [8:0] count,
+    output logic [8:0] count_b,
     output logic       valid,
     output logic       tamper
 );
@@ -40,41 +45,85 @@ module allodet_control (
         COUNT
     } state_t;
 
-    state_t     state;
-    logic [1:0] enable_sync;
-    logic [1:0] trip_sync;
-    logic [9:0] cycles;
-    logic [8:0] transfers;
-    logic       tripped;
-    logic       overflow;
-    logic [9:0] limit;
-    logic       below;
-    logic       requested;
+    state_t      state;
+    logic        paired;
+    logic [1:0]  enable_sync;
+    logic [1:0]  trip_sync;
+    logic [1:0]  trip_b_sync;
+    logic [9:0]  cycles;
+    logic [8:0]  transfers;
+    logic        tripped;
+    logic        tripped_b;
+    logic        held;
+    logic        held_b;
+    logic [8:0]  first;
+    logic        hit;
+    logic        hit_b;
+    logic        at_limit;
+    logic        finished;
+    logic [8:0]  result;
+    logic [8:0]  result_b;
+    logic        overflow;
+    logic        overflow_b;
+    logic [9:0]  limit;
+    logic [9:0]  limit_b;
+    logic        below;
+    logic        below_b;
+    logic        above_b;
+    logic [10:0] shifted;
+    logic [10:0] shifted_b;
+    logic        apart;
+    logic        requested;
 
     // synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             enable_sync <= '0;
             trip_sync   <= '0;
+            trip_b_sync <= '0;
         end else begin
             enable_sync <= {enable_sync[0], enable};
             trip_sync   <= {trip_sync[0], trip};
+            trip_b_sync <= {trip_b_sync[0], trip_b};
         end
     end
 
     // end of count
-    assign transfers = 9'(cycles - 10'(LATENCY));
+    assign transfers  = 9'(cycles - 10'(LATENCY));
 
     // ignore trip until cycles can hold the first transfer, so a decision left from RESET
     // or the previous conversion never ends this one early
-    assign tripped   = trip_sync[1] && (cycles > 10'(LATENCY));
-    assign overflow  = (cycles == 10'(COUNT_MAX + LATENCY)) && !tripped;
-    assign limit     = 10'(baseline) + 10'(threshold);
+    assign tripped    = trip_sync[1] && (cycles > 10'(LATENCY));
+    assign tripped_b  = trip_b_sync[1] && (cycles > 10'(LATENCY));
+
+    // in pair mode the channel that trips first has its count held in first until the
+    // other trips. a channel that has not tripped at the limit reads COUNT_MAX.
+    assign hit        = held || tripped;
+    assign hit_b      = held_b || tripped_b;
+    assign at_limit   = cycles == 10'(COUNT_MAX + LATENCY);
+    assign finished   = (hit && (hit_b || !paired)) || at_limit;
+    assign result     = held ? first : transfers;
+    assign result_b   = held_b ? first : transfers;
+    assign overflow   = at_limit && !hit;
+    assign overflow_b = at_limit && !hit_b;
+
+    // upper compares
+    assign limit      = 10'(baseline) + 10'(threshold);
+    assign limit_b    = 10'(baseline_b) + 10'(threshold);
+    assign above_b    = 10'(result_b) >= limit_b;
 
     // window mode
     // count <= baseline - threshold is compared as count + threshold <= baseline, which
     // cannot wrap round, so with threshold above baseline no count of 1 or more is below
-    assign below     = window && (10'(transfers) + 10'(threshold) <= 10'(baseline));
+    assign below      = window && (10'(result) + 10'(threshold) <= 10'(baseline));
+    assign below_b    = window && (10'(result_b) + 10'(threshold) <= 10'(baseline_b));
+
+    // pair difference
+    // |(count - baseline) - (count_b - baseline_b)| >= threshold is compared with each
+    // baseline moved to the other side, so both sides are sums and nothing goes negative
+    assign shifted    = 11'(result) + 11'(baseline_b);
+    assign shifted_b  = 11'(result_b) + 11'(baseline);
+    assign apart      = (shifted >= shifted_b + 11'(threshold)) || (shifted_b >= shifted + 11'(threshold));
 
     // state machine
     // clock_on gates the phase generator's clock. it is held on while rst_n is low and rises
@@ -82,21 +131,31 @@ module allodet_control (
     // falls one cycle after the gates, so they hold their idle values while the clock is
     // stopped. it changes just after a rising edge, so the block's clock starts with a short
     // high half or stops after a runt pulse, and no gate changes across either.
+    // clock_on_b follows it in pair mode and stays low in single mode once rst_n is released.
+    // pair is taken only on the step from OFF to WAKE, so the mode changes only while both
+    // clocks are stopped and the baselines are enrolled again after a change.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state    <= OFF;
-            cycles   <= '0;
-            wake     <= 1'b0;
-            ref_on   <= 1'b0;
-            run      <= 1'b0;
-            rst_req  <= 1'b0;
-            clock_on <= 1'b1;
-            count    <= '0;
-            valid    <= 1'b0;
-            tamper   <= 1'b0;
+            state      <= OFF;
+            paired     <= 1'b0;
+            cycles     <= '0;
+            wake       <= 1'b0;
+            ref_on     <= 1'b0;
+            run        <= 1'b0;
+            rst_req    <= 1'b0;
+            clock_on   <= 1'b1;
+            clock_on_b <= 1'b1;
+            held       <= 1'b0;
+            held_b     <= 1'b0;
+            first      <= '0;
+            count      <= '0;
+            count_b    <= '0;
+            valid      <= 1'b0;
+            tamper     <= 1'b0;
         end else begin
-            valid    <= 1'b0;
-            clock_on <= requested || latch_on;
+            valid      <= 1'b0;
+            clock_on   <= requested || latch_on;
+            clock_on_b <= paired && (requested || latch_on);
 
             if (!enable_sync[1]) begin
                 state   <= OFF;
@@ -105,10 +164,13 @@ module allodet_control (
                 ref_on  <= 1'b0;
                 run     <= 1'b0;
                 rst_req <= 1'b0;
+                held    <= 1'b0;
+                held_b  <= 1'b0;
             end else begin
                 case (state)
                     OFF: begin
                         state  <= WAKE;
+                        paired <= pair;
                         cycles <= '0;
                         wake   <= 1'b1;
                         ref_on <= 1'b1;
@@ -119,9 +181,10 @@ module allodet_control (
                         if (cycles == 10'(WAKE_CYCLES - 1)) begin
                             state    <= RESET;
                             cycles   <= '0;
-                            wake     <= 1'b0;
-                            rst_req  <= 1'b1;
-                            clock_on <= 1'b1;
+                            wake       <= 1'b0;
+                            rst_req    <= 1'b1;
+                            clock_on   <= 1'b1;
+                            clock_on_b <= paired;
                         end
                     end
 
@@ -137,14 +200,24 @@ module allodet_control (
 
                     COUNT: begin
                         cycles <= cycles + 1'b1;
-                        if (tripped || overflow) begin
+                        if (finished) begin
                             state   <= RESET;
                             cycles  <= '0;
                             run     <= 1'b0;
                             rst_req <= 1'b1;
-                            count   <= transfers;
+                            held    <= 1'b0;
+                            held_b  <= 1'b0;
+                            count   <= result;
+                            count_b <= paired ? result_b : 9'd0;
                             valid   <= 1'b1;
-                            tamper  <= overflow || below || (10'(transfers) >= limit);
+                            tamper  <= overflow || below || (10'(result) >= limit)
+                                       || (paired && (overflow_b || below_b || above_b || apart));
+                        end else if (tripped && !held) begin
+                            held  <= 1'b1;
+                            first <= transfers;
+                        end else if (paired && tripped_b && !held_b) begin
+                            held_b <= 1'b1;
+                            first  <= transfers;
                         end
                     end
 

@@ -6,7 +6,7 @@ module allodet_reset_tb;
     localparam int ROUNDS       = 3;
     localparam int RESET_CYCLES = 3;
     localparam int RUN_CYCLES   = 700;
-    localparam int OUTPUT_BITS  = 19;
+    localparam int OUTPUT_BITS  = 29;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -14,16 +14,21 @@ module allodet_reset_tb;
     logic [8:0] baseline;
     logic [5:0] threshold;
     logic       window;
+    logic       pair;
+    logic [8:0] baseline_b;
     logic       trip;
+    logic       trip_b;
     logic       wake;
     logic       ref_on;
     logic       run;
     logic       rst_req;
     logic       clock_on;
+    logic       clock_on_b;
     logic       phi1_on;
     logic       phi2_on;
     logic       latch_on;
     logic [8:0] count;
+    logic [8:0] count_b;
     logic       valid;
     logic       tamper;
 
@@ -32,7 +37,8 @@ module allodet_reset_tb;
     int                     seed = SEED;
     int                     found;
 
-    assign outputs = {wake, ref_on, run, rst_req, clock_on, phi1_on, phi2_on, latch_on, count, valid, tamper};
+    assign outputs = {wake, ref_on, run, rst_req, clock_on, clock_on_b, phi1_on, phi2_on, latch_on, count, count_b, valid,
+                      tamper};
 
     always #125 clk = !clk;
 
@@ -43,16 +49,21 @@ module allodet_reset_tb;
         .baseline,
         .threshold,
         .window,
+        .pair,
+        .baseline_b,
         .trip,
+        .trip_b,
         .wake,
         .ref_on,
         .run,
         .rst_req,
         .clock_on,
+        .clock_on_b,
         .phi1_on,
         .phi2_on,
         .latch_on,
         .count,
+        .count_b,
         .valid,
         .tamper
     );
@@ -60,17 +71,20 @@ module allodet_reset_tb;
     // bit_index counts from tamper, the last of the outputs
     function automatic string output_name(input int bit_index);
         case (bit_index)
-            18: return "wake";
-            17: return "ref_on";
-            16: return "run";
-            15: return "rst_req";
-            14: return "clock_on";
-            13: return "phi1_on";
-            12: return "phi2_on";
-            11: return "latch_on";
+            28: return "wake";
+            27: return "ref_on";
+            26: return "run";
+            25: return "rst_req";
+            24: return "clock_on";
+            23: return "clock_on_b";
+            22: return "phi1_on";
+            21: return "phi2_on";
+            20: return "latch_on";
             1: return "valid";
             0: return "tamper";
-            default: return $sformatf("count[%0d]", bit_index - 2);
+            default:
+                if (bit_index >= 11) return $sformatf("count[%0d]", bit_index - 11);
+                else return $sformatf("count_b[%0d]", bit_index - 2);
         endcase
     endfunction
 
@@ -84,18 +98,23 @@ module allodet_reset_tb;
     endtask
 
     task automatic inputs_unknown();
-        enable    = 1'bx;
-        baseline  = 'x;
-        threshold = 'x;
-        window    = 1'bx;
-        trip      = 1'bx;
+        enable     = 1'bx;
+        baseline   = 'x;
+        threshold  = 'x;
+        window     = 1'bx;
+        pair       = 1'bx;
+        baseline_b = 'x;
+        trip       = 1'bx;
+        trip_b     = 1'bx;
     endtask
 
     task automatic inputs_random();
-        enable    = 1'b1;
-        baseline  = 9'($urandom(seed));
-        threshold = 6'($urandom(seed));
-        trip      = 1'($urandom(seed));
+        enable     = 1'b1;
+        baseline   = 9'($urandom(seed));
+        baseline_b = 9'($urandom(seed));
+        threshold  = 6'($urandom(seed));
+        trip       = 1'($urandom(seed));
+        trip_b     = 1'($urandom(seed));
     endtask
 
     initial begin
@@ -112,21 +131,31 @@ module allodet_reset_tb;
             end
 
             // release with random inputs
-            // round 1 trips often and toggles enable, round 2 trips now and then, round 3 never
-            // trips, so the count overflows. window is high in rounds 1 and 3.
+            // round 1 trips often and toggles enable and pair, round 2 trips now and then, round 3
+            // never trips, so the count overflows. window is high in rounds 1 and 3, and pair in
+            // rounds 2 and 3.
             inputs_random();
             window = 1'(round % 2);
-            rst_n = 1'b1;
+            pair   = 1'(round > 1);
+            rst_n  = 1'b1;
             for (int cycle = 1; cycle <= RUN_CYCLES; cycle++) begin
                 @(negedge clk);
                 sample($sformatf("%0d cycles after release, round %0d", cycle, round));
                 case (round)
                     1: begin
-                        trip = 1'($urandom(seed));
+                        trip   = 1'($urandom(seed));
+                        trip_b = 1'($urandom(seed));
                         if ($urandom(seed) % 200 == 0) enable = !enable;
+                        if ($urandom(seed) % 100 == 0) pair = !pair;
                     end
-                    2: trip = ($urandom(seed) % 64 == 0);
-                    default: trip = 1'b0;
+                    2: begin
+                        trip   = ($urandom(seed) % 64 == 0);
+                        trip_b = ($urandom(seed) % 64 == 0);
+                    end
+                    default: begin
+                        trip   = 1'b0;
+                        trip_b = 1'b0;
+                    end
                 endcase
             end
         end

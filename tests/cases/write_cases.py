@@ -1,4 +1,5 @@
-"""Writes the transfer-bench tables of tests/test_blocks.py and the open-pin tables of tests/test_open_pin.py:
+"""Writes the transfer-bench tables of tests/test_blocks.py and the whole-circuit tables of tests/test_open_pin.py
+and tests/test_pair_probe.py:
 python3 tests/cases/write_cases.py"""
 
 from pathlib import Path
@@ -87,19 +88,22 @@ def write(name, ratio=SLOW, vdd=1.2, cycles=50, gaps=None, skip_latch=(), flat=F
     (HERE / name).write_text("\n".join(lines) + "\n")
 
 
-def write_open_pin(name, count=11, tamper=1, valid=True, probe=True, vdd=1.2):
+def write_open_pin(name, count=11, tamper=1, valid=True, probe=True, vdd=1.2, count_b=None, probe_b=True):
     """A whole-circuit table of one conversion, sampled every 50 ns, with its wake cut short.
 
     rst_req rises at 0.51 us and holds the four reset cycles, the pin rises by vdd / 20 on each transfer, and
     valid rises with the next rst_req after count + 2 cycles of COUNT. The decision probe swings once the pin is
-    near vref, unless probe is false.
+    near vref, unless probe is false. With count_b, the pair deck's columns of channel b follow, its pin and
+    its probe as channel a's unless probe_b is false, as both channels transfer until the later one trips.
     """
     request = 2 * PERIOD + 10e-9
     counting = request + 4 * PERIOD
     ended = counting + (count + 2) * PERIOD
     times = numpy.round(numpy.arange(0.0, ended + PERIOD + 0.4e-6, 50e-9), 15)
     names = ["time", "enable", "rst_req", "valid", "tamper", *[f"count{bit}" for bit in range(9)], "pad",
-             "xanalog.phi1", "xanalog.latch", "xanalog.rst", "xanalog.vref", "charge", "decision"]
+             "xanalog.xchannel.phi1", "xanalog.xchannel.latch", "xanalog.xchannel.rst", "xanalog.vref", "charge", "decision"]
+    if count_b is not None:
+        names += [*[f"count_b{bit}" for bit in range(9)], "pad_b", "decision_b"]
     rows = []
     for now in times:
         resetting = request <= now < counting or now >= ended
@@ -108,10 +112,14 @@ def write_open_pin(name, count=11, tamper=1, valid=True, probe=True, vdd=1.2):
         transfers = min(count, int((now - counting) // PERIOD) + 1) if counting <= now < ended else 0
         pin = vdd * transfers / 20
         decision = vdd * (-1) ** int(now // PERIOD) if probe and pin > 0.9 * vdd / 2 else 0.0
-        rows.append([now, vdd, vdd * resetting, vdd * (done and now < ended + PERIOD), vdd * (done and tamper),
-                     *[vdd * (done and count >> bit & 1) for bit in range(9)], pin,
-                     vdd * (phase < PERIOD / 2), vdd * (phase >= PERIOD / 2), vdd * resetting, vdd / 2, now * 1e-6,
-                     decision])
+        row = [now, vdd, vdd * resetting, vdd * (done and now < ended + PERIOD), vdd * (done and tamper),
+               *[vdd * (done and count >> bit & 1) for bit in range(9)], pin,
+               vdd * (phase < PERIOD / 2), vdd * (phase >= PERIOD / 2), vdd * resetting, vdd / 2, now * 1e-6,
+               decision]
+        if count_b is not None:
+            decision_b = decision if probe_b else 0.0
+            row += [*[vdd * (done and count_b >> bit & 1) for bit in range(9)], pin, decision_b]
+        rows.append(row)
     lines = [" ".join(names)] + [" ".join(f"{float(value):.12g}" for value in row) for row in rows]
     (HERE / name).write_text("\n".join(lines) + "\n")
 
@@ -134,6 +142,11 @@ def main():
     write_open_pin("open_pin_missed.txt", tamper=0)
     write_open_pin("open_pin_no_valid.txt", valid=False)
     write_open_pin("open_pin_no_probe.txt", probe=False)
+    write_open_pin("pair_probe_flagged.txt", count=27, count_b=12)
+    write_open_pin("pair_probe_missed.txt", count=27, count_b=12, tamper=0)
+    write_open_pin("pair_probe_b_at_once.txt", count=27, count_b=1)
+    write_open_pin("pair_probe_no_valid.txt", count=27, count_b=12, valid=False)
+    write_open_pin("pair_probe_no_probe_b.txt", count=27, count_b=12, probe_b=False)
 
 
 if __name__ == "__main__":
