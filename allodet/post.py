@@ -18,6 +18,9 @@ COLUMNS |= {"decision": "decision"}
 # channel b of the pair decks
 PAIR_COLUMNS = [*[f"count_b{bit}" for bit in range(9)], "pad_b", "decision_b"]
 
+# the bench clock's period
+CLOCK_PERIOD = 250e-9
+
 
 def load(folder, name):
     table = measure.read_table(Path(folder) / name, list(COLUMNS.values()))
@@ -45,6 +48,7 @@ def conversion(folder, vdd):
         "sensitivity_per_pf": crossed[1] - crossed[0],
         "crossing_10pf": crossed[0],
         "energy_pj": measure.energy(table["time"], table["charge"], baseline.end, again.end, vdd) * 1e12,
+        "valid_to_valid_cycles": round((again.end - baseline.end) / CLOCK_PERIOD, 2),
     }
     return figures
 

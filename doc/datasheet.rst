@@ -6,6 +6,12 @@ TAMPER when the count exceeds a stored baseline by a threshold, and in window mo
 below the baseline by the threshold. It runs from one supply of 1.08 to 1.32 V
 over 0 to 70 C on IHP SG13G2 thin-oxide devices.
 
+The IP comes in two variants from the same blocks and RTL. ``allodet_analog`` is one channel and the
+reference. ``allodet_pair`` adds a second channel on a differential pin pair (pin B), converted at the
+same time from the same clock and reference, and judges a probe on the difference of the two channels'
+shifts from their baselines (section "Pair variant"). The control logic serves both, and its ``pair``
+input selects the mode.
+
 Operation
 ---------
 
@@ -119,6 +125,18 @@ Ports
    * - count[8:0], valid, tamper
      - output
      - last conversion
+   * - pin_b
+     - analog
+     - pad node of the pair's second pin (``allodet_pair`` only)
+   * - pair
+     - input
+     - high converts both pins, low runs channel A alone; taken when ``enable`` rises
+   * - baseline_b[8:0]
+     - input
+     - channel B's enrolled count, held static by the SoC
+   * - count_b[8:0]
+     - output
+     - channel B's last count, 0 in single mode
 
 The comparator block has a ``clear`` input in addition to the ports of the plan. It is driven by the
 phase generator's ``rst``, which is high while the detector is off and through every reset.
@@ -138,18 +156,64 @@ Timing
    * - reset before each conversion
      - 4
      - 1 us
-   * - COUNT at 10 pF (tt)
-     - count + 2
-     - about 40.5 us
+   * - COUNT
+     - count + 3
+     - 40.75 us at a count of 160
+   * - ``valid`` to ``valid``, back to back
+     - count + 7
+     - 41.75 us at a count of 160
    * - ``valid`` pulse
      - 1
      - 250 ns
-   * - longest conversion (overflow)
-     - 4 + 513
-     - 129 us
+   * - ``valid`` to ``valid`` when a pin is grounded (overflow)
+     - 518
+     - 129.5 us
 
-``count``, ``valid`` and ``tamper`` change on the rising edge of clk. ``baseline``, ``threshold`` and ``window``
-are read on the edge that ends COUNT and must be held static by the SoC.
+The trip after transfer j is seen on the edge j + 3 of COUNT, through the gate register and the two
+stages of the trip synchroniser. In pair mode the channel that trips later sets both intervals. The
+logic bench checks the interval between ``valid`` pulses for back-to-back counts and for the overflow of
+either channel. VALID_TO_VALID_RUN
+
+``count``, ``count_b``, ``valid`` and ``tamper`` change on the rising edge of clk. ``baseline``,
+``baseline_b``, ``threshold`` and ``window`` are read on the edge that ends COUNT and must be held static by
+the SoC. ``pair`` is read on the edge that leaves OFF, two cycles after ``enable`` rises.
+
+Pair variant
+------------
+
+``allodet_pair`` (``blocks/allodet_pair.sp``) holds the reference and two channels. Each channel
+(``blocks/allodet_channel.sp``) is the drawn phase generator, transfer network and comparator with their
+estimated wiring, the same subcircuit that ``allodet_analog`` holds, and the two comparators share vref.
+Both phase generators take the same three gates from the control, and channel B has its own clock
+enable, ``clock_on_b``.
+
+``pair`` is taken on the step out of OFF, two cycles after ``enable`` rises, and held until ``enable``
+falls, so the mode changes only while both clocks are stopped. Both baselines must be enrolled again
+after a change of mode, because the capacitance between the two pins loads pin A in full while pin B is
+held at ground and hardly at all while pin B follows pin A: channel A's count moves by about 15 counts a
+pF of it between the modes.
+
+With ``pair`` low the control behaves as the single variant and ``clock_on_b`` stays low, so channel B
+holds its phases off with ``rst`` high and pin B at ground, and ``count_b`` reads 0. With ``pair`` high
+each channel has its own trip synchroniser and takes its count at its own first trip, and COUNT ends
+when both have tripped or at 511. ``tamper`` is then raised by any of:
+
+- a difference of the shifts, ``|(count - baseline) - (count_b - baseline_b)| >= threshold``;
+- either channel's own upper compare, count >= baseline + threshold, so that a probe on both pins of
+  the pair, which moves both counts alike, is still flagged;
+- the overflow of either channel;
+- with ``window`` high, either count at or below its baseline - threshold.
+
+No compare wraps round: the difference is compared as count + baseline_b against count_b + baseline +
+threshold, and the other way round, so both sides are sums.
+
+Supply, temperature, process and reference drift move both counts alike, and a probe on one pin moves
+the difference by about 15 counts a pF at tt. The row ``pair_probe`` converts once at each corner with
+pin A at 11 pF, pin B at 10 pF, 0.5 pF between the pins (``benches/pair_harness.sp``) and both
+baselines stored at 160, and judges count - count_b from 10 to 25 with ``tamper`` high. Its upper bound
+fails a channel B that trips at once or never.
+
+PAIR_TABLE
 
 Figures
 -------
@@ -294,7 +358,16 @@ must not raise ``tamper``, the open, grounded and supply-shorted pin, ``trip`` h
 unknown, ``rst_n`` asserted mid-run, and back-to-back conversions. With ``window`` low and then high it
 converts the 10 pF pin, the probe, a loss of 1 pF, the open and both shorted pins, a count at baseline -
 threshold and one above it, and the open and supply-shorted pins with the threshold above the baseline,
-where a wrapped lower bound would flag them. It then changes ``window`` between conversions of a 9 pF pin. Monitors check on every edge that
+where a wrapped lower bound would flag them. It then changes ``window`` between conversions of a 9 pF pin.
+A second model drives ``trip_b`` for the pair cases: ``pair`` raised and later dropped while enabled
+(taken only at the next ``enable``), enrolment with both channels tripping in one cycle, either channel
+first, a probe on pin A, on pin B and on both, the same probes after a common drift that leaves only the
+difference to flag them, a common change below the threshold, a difference at the threshold and one
+below it with either sign, either pin and both pins grounded, either pin shorted to the supply, window
+mode on both channels, extreme baselines, ``enable`` dropped with channel A tripped and channel B still
+counting, and ``rst_n`` in pair mode. In single mode a monitor checks that ``clock_on_b`` stays low and
+channel B's model idle, and in pair mode that it follows ``clock_on``. The bench also checks the
+interval between ``valid`` pulses, count + 7 cycles, and 518 for an overflow. Monitors check on every edge that
 ``phi1_on`` changes only on falling edges and the other gates only on rising ones, and that each gate
 equals its request one edge earlier. The bench injects the pin faults by forcing the model's pin voltage
 and the stale decision by forcing its ``trip``, so the model carries no test ports. The expected counts come from the model's recurrence. The reset test
@@ -308,9 +381,9 @@ stage) at 40% core utilisation, with repair at the slow and fast Liberty corners
 design at both corners on RCX parasitics with 5% early and late derates in the SDC. clk is constrained to
 250 ns, each phase gate to the half cycle in which the phase generator's latch takes it with a quarter
 cycle of clock skew either way (``clock_on``, ``phi2_on`` and ``latch_on`` within 62.5 ns of the rising
-edge, ``phi1_on`` within 62.5 ns of the falling edge), and
-``enable`` and ``trip`` are asynchronous and bounded by a 10 ns maximum delay. One nominal extraction
-serves both corners.
+edge, ``phi1_on`` within 62.5 ns of the falling edge, and ``clock_on_b`` as ``clock_on``), and
+``enable``, ``trip`` and ``trip_b`` are asynchronous and bounded by a 10 ns maximum delay. One nominal
+extraction serves both corners.
 
 Phase generator
 ---------------

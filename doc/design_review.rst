@@ -12,6 +12,12 @@ phase generator, and G3 and G5 with window mode and a WAKE of 48 cycles. Every c
 built. Where it shows a figure unmet, the row says so and the item stands in
 ``signoff/pending``.
 
+The plan for a second channel on a differential pin pair was read by reading and hand arithmetic, which
+gave P1 to P5, and the design with all four blocks drawn was read as netlists, benches, layout scripts and
+whole-circuit runs at conditions that no bench used, which gave K1 to K7. K1, K2 and K6 are built with the
+pair's drift on the model and the datasheet's records, and until then their rows say so and they stand in
+``signoff/pending``.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 30 27
@@ -274,3 +280,98 @@ built. Where it shows a figure unmet, the row says so and the item stands in
      - The clock enable from the control removes the idle logic, and phi1's gate is folded into the
        non-overlap nor: 58 transistors.
      - ``tests/test_blocks.py``, which counts the block's transistors (at most 60).
+   * - P1
+     - A differential probe adds about 1 pF to both pins of the pair. Both counts move alike, so the
+       difference of the shifts stays near 0 and TAMPER stays low where the single variant flags the
+       probe.
+     - serious
+     - In pair mode each channel's own upper compare, count >= baseline + threshold, is ORed into TAMPER
+       beside the difference compare and either overflow.
+     - The logic bench's pair case with a probe on both pins, and the cases in which only the difference
+       can flag a probe (both baselines enrolled above the counts).
+   * - P2
+     - With ``pair`` low pin B is held at ground and the capacitance between the pins loads pin A in full,
+       and with ``pair`` high pin B follows pin A. Channel A's count differs by 15.2 counts a pF of it
+       between the modes, so a baseline enrolled in one mode raises TAMPER in the other.
+     - serious
+     - ``pair`` is taken on the step out of OFF after ``enable`` rises and held until ``enable`` falls,
+       and both baselines are enrolled again after a change of mode. Every pair bench carries 0.5 pF
+       between the pins (``benches/pair_harness.sp``).
+     - The logic bench's cases that raise and drop ``pair`` while enabled (the mode changes only at the
+       next ``enable``), and row ``pair_probe`` with the 0.5 pF.
+   * - P3
+     - Channel B's vref net misnamed in the pair wiring is held at 0 V by the solver's shunt, so
+       comparator B trips at once, count_b is about 1 and the difference about 174, which passes a row
+       with a lower bound alone.
+     - serious
+     - Row ``pair_probe`` bounds count - count_b from 10 to 25.
+     - ``tests/faults/pair_vref_misnamed.patch``, caught by row ``pair_probe``.
+   * - P4
+     - The comparators' offset difference (17.6 mV at 3 sigma) is fixed in volts and scales with 1/VDD,
+       and corner runs carry no mismatch, so a transistor row on one seed cannot show the drift of the
+       difference.
+     - serious
+     - The drift is judged in fractional counts on the model, fed by both channels' block runs on the
+       pair of yield samples whose offsets differ most (row ``pair_drift``), with ``make pair-drift`` as
+       a transistor record at tt.
+     - Not built yet: row ``pair_drift`` and ``make pair-drift`` come with the pair's drift on the model,
+       and stand in ``signoff/pending`` until then.
+   * - P5
+     - The pair rows on transistors add about 40 core-minutes to CI, and the extracted reference's 75 MOS
+       devices, one a finger, are the largest single cost of every whole-circuit run.
+     - serious
+     - Only ``pair_probe`` runs the pair on transistors, and the reference is drawn with fewer, wider
+       fingers (REFERENCE_DEVICES extracted MOS devices).
+     - The reference rows (``startup``, ``reference_ratio``, ``release_step``, ``wake``), ``make sim`` on
+       one core before and after (README), and the final two-core CI run against machine-speed.
+   * - K1
+     - The count moves by about 1.1 counts a nanoampere of pad leakage at 10 pF, and the datasheet states
+       no limit.
+     - serious
+     - The datasheet is to give the external leakage that moves the count by 1 and by the threshold at
+       each corner.
+     - Not built yet: the whole-circuit runs with 300 and 100 Mohm on the pad come with the datasheet's
+       records, and stand in ``signoff/pending`` until then.
+   * - K2
+     - No false-alarm margin is shown at 20 pF, and the only 20 pF runs were of the earlier phase
+       generator.
+     - serious
+     - ``make pins`` converts 5, 15 and 20 pF at every corner on the design as built. The false-alarm
+       record at 20 pF and the threshold's growth with the baseline come with the datasheet's records.
+     - ``make pins`` (datasheet, "Large pin capacitance"). The false-alarm record at ff and 20 pF is not
+       built yet and stands in ``signoff/pending``.
+   * - K3
+     - The trip after transfer j is seen on edge j + 3, so COUNT lasts count + 3 cycles and a grounded
+       pin's overflow comes 518 cycles after the previous ``valid``, where the timing table said count + 2
+       and 129 us.
+     - minor
+     - The timing table gives ``valid`` to ``valid`` as count + 7 cycles (4 of RESET and 3 of latency),
+       and 518 cycles (129.5 us) for an overflow.
+     - The logic bench checks the interval between ``valid`` pulses for counts, for overflow of either
+       channel and in pair mode, where the later channel sets it.
+   * - K4
+     - Row ``non_overlap`` judges the narrowest gap against 3 to 15 ns, so its upper limit cannot fail and
+       a delay drawn far too long would pass.
+     - serious
+     - A second row, ``non_overlap_widest``, judges the widest gap against at most 15 ns.
+     - Row ``non_overlap_widest`` at every corner and extreme in ``signoff/allodet.toml`` and in
+       ``signoff/core.toml``.
+   * - K5
+     - The bench clock and the control's outputs reached the phase generator's and the reference's gates
+       from ideal sources.
+     - minor
+     - K5_FIX
+     - K5_TEST
+   * - K6
+     - The README's simulation-time section and the harness's option comments read as a run diary.
+     - minor
+     - The README is to give one table of bench costs from the final run, with the history in the failure
+       notes.
+     - Not built yet: comes with the datasheet's records, and stands in ``signoff/pending`` until then.
+   * - K7
+     - At ss with a 15 pF or a 5 pF pin a whole-circuit conversion stopped with 'timestep too small' in
+       the pad's upper ESD diode inside the deck's stop-and-resume loop, and the deck then resumed, the
+       co-simulated logic could not rerun, and ngspice slept until the bench's time limit.
+     - serious
+     - K7_FIX
+     - K7_TEST

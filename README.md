@@ -19,17 +19,27 @@ attacks on IoT nodes, using multi-stage charge transfer" (Ch. 4, multi-stage cha
  bench pin: pad -- ESD diodes (kit) -- Rs 100 ohm -- Cpin 10 pF
 ```
 
+The IP comes in two variants from the same blocks and RTL. `allodet_analog` is the single channel above,
+and every locked row is judged on it. `allodet_pair` adds a second channel on a differential pin pair
+(`pin_b`), converted at the same time from one clock and one reference, so that supply, temperature and
+process move both counts alike and a probe on one pin is judged on the difference of the two channels'
+shifts from their baselines. The control's `pair` input selects the mode when `enable` rises (datasheet,
+"Pair variant"). The pair's own rows, `pair_probe` and `pair_flags`, convert once at each corner with pin A
+at 11 pF, pin B at 10 pF and 0.5 pF between the pins.
+
 | block | file | contents |
 | --- | --- | --- |
 | transfer network | `blocks/allodet_transfer.sp`, `layout/allodet_transfer.tcl` | S1, Cp1, S2, Cp2, S3, stacked reset switches on the pin and on Cp2; drawn |
 | comparator | `blocks/allodet_comparator.sp`, `layout/allodet_comparator.tcl` | double-tail latch, NMOS input pair, NAND output latch cleared by `rst`; drawn |
 | reference | `blocks/allodet_reference.sp`, `layout/allodet_reference.tcl` | four diode-connected PMOS with bodies at their sources, 5.8 pF filter, switched boost stack; drawn |
 | phase generator | `blocks/allodet_phases.sp`, `layout/allodet_phases.tcl` | 58 transistors: clock gated by `clock_on`, one latch for each phase gate, non-overlap with one minimum-width long device in each delay, switch drivers; drawn |
-| wiring | `blocks/allodet_analog.sp` | the four blocks and the estimated wiring between them |
-| control | `rtl/allodet_control.sv` | OFF, WAKE (48 cycles), RESET (4 cycles), COUNT; the phase gates and clock enable; count, valid, tamper, with a lower bound on the count while `window` is high |
+| channel | `blocks/allodet_channel.sp` | one sensed pin's phase generator, transfer network and comparator, with the estimated wiring between them |
+| single variant | `blocks/allodet_analog.sp` | one channel and the reference |
+| pair variant | `blocks/allodet_pair.sp` | two channels on one reference, channel B with its own clock enable |
+| control | `rtl/allodet_control.sv` | OFF, WAKE (48 cycles), RESET (4 cycles), COUNT; the phase gates and clock enables; count, valid, tamper, with a lower bound on the count while `window` is high; with `pair` high both channels, count_b and the compare of the two channels' shifts |
 | model | `model/allodet_frontend.sv`, `model/allodet_count.sv` | real-number model of the analog side, and a top that prints its counts |
 | logic benches | `tb/allodet_control_tb.sv`, `tb/allodet_reset_tb.sv` | self-checking bench around the control and the model, with the pin faults injected by the bench, reset test |
-| SoC stand-in | `tb/allodet_soc.sv`, `benches/control_cosim.sp` | the control in Icarus inside the whole-circuit benches through d_cosim; `window` and the choice of baseline (enrolled from the first conversion, or 160 stored) are tied by the deck |
+| SoC stand-in | `tb/allodet_soc.sv`, `benches/control_cosim.sp` | the control in Icarus inside the whole-circuit benches through d_cosim; `window`, `pair` and the choice of baselines (enrolled from the first conversion, or 160 stored) are tied by the deck |
 | flow | `flow/` | the PDK platform's stock OpenROAD flow on the control, to detailed routing |
 
 All four analog blocks are drawn by Magic scripts from the kit's device generators, and every bench of
