@@ -354,8 +354,11 @@ pair's drift on the model and the datasheet's records, and until then their rows
        a delay drawn far too long would pass.
      - serious
      - A second row, ``non_overlap_widest``, judges the widest gap against at most 15 ns.
-     - Row ``non_overlap_widest`` at every corner and extreme in ``signoff/allodet.toml`` and in
-       ``signoff/core.toml``.
+     - Row ``non_overlap_widest`` at every corner and extreme in ``signoff/allodet.toml`` and at every
+       corner in ``signoff/core.toml``, where ``tests/faults/phases_long_delay.patch`` (xdelay_low_n drawn
+       45 um long) is caught by it alone: the core's transfer bench on that patch gave a widest gap of
+       19.9 ns and a narrowest of 6.70 ns at tt, and 25.3 and 8.27 ns at ss (``signoff sim
+       signoff/core.toml transfer``, 2026-12-25, extracted phase generator).
    * - K5
      - The bench clock and the control's outputs reached the phase generator's and the reference's gates
        from ideal sources.
