@@ -528,9 +528,12 @@ The four analog blocks are drawn by Magic scripts from the kit's device generato
 The area and wiring figures are signoff's ``area_um2`` and ``wiring_fF`` of the core configuration
 (``signoff run signoff/core.toml`` on 2026-12-24), and the sizes are the bounding boxes of the GDS. The four
 cells take 6281.7 um2, of which the reference's filter sets 4109.3. The control logic's standard cells
-take 5484.9 um2 after clock tree synthesis and timing repair, placed in a core of 12154.7 um2 sized for
-40% utilisation of the synthesised cells (the flow bench of the final CI run, with window mode and a WAKE
-of 48 cycles). The flow bench on the commit before window mode gave 4546.9 um2 in a core of 9765.1 um2.
+take 15271.8 um2 after clock tree synthesis and timing repair, placed in a core of 34939.9 um2 sized for
+40% utilisation of the synthesised cells (``signoff sim signoff/allodet.toml flow``, 2026-12-25, with the
+pair inputs). The single-channel control before the pair gave 5484.9 um2 in a core of 12154.7 um2. The
+pair's second trip synchroniser, its held count, ``count_b`` and the compares of both channels and of
+their difference take the rest. Of the 1206 cells after synthesis, 61 are flip-flops (2990 um2) and most
+of the others form the adders and comparators.
 
 In the transfer network, Cp1 sits at the centre of a 6 by 5 array of MIM sites, with S1 and S2 in the site
 beside it and the ten Cp2 units around both. A ring of 18 dummy units, their plates tied to vss, surrounds
