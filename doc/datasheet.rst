@@ -204,8 +204,9 @@ when both have tripped or at 511. ``tamper`` is then raised by any of:
 - the overflow of either channel;
 - with ``window`` high, either count at or below its baseline - threshold.
 
-No compare wraps round: the difference is compared as count + baseline_b against count_b + baseline +
-threshold, and the other way round, so both sides are sums.
+Each channel's shift, count - baseline, is formed in 11 signed bits, which hold every count less every
+baseline and the difference of two shifts, so no compare wraps round. The single variant's compares are
+the same shifts against +threshold and -threshold.
 
 Supply, temperature, process and reference drift move both counts alike, and a probe on one pin moves
 the difference by about 15 counts a pF at tt. The row ``pair_probe`` converts once at each corner with

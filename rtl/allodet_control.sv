@@ -45,35 +45,36 @@ module allodet_control (
         COUNT
     } state_t;
 
-    state_t      state;
-    logic        paired;
-    logic [1:0]  enable_sync;
-    logic [1:0]  trip_sync;
-    logic [1:0]  trip_b_sync;
-    logic [9:0]  cycles;
-    logic [8:0]  transfers;
-    logic        tripped;
-    logic        tripped_b;
-    logic        held;
-    logic        held_b;
-    logic [8:0]  first;
-    logic        hit;
-    logic        hit_b;
-    logic        at_limit;
-    logic        finished;
-    logic [8:0]  result;
-    logic [8:0]  result_b;
-    logic        overflow;
-    logic        overflow_b;
-    logic [9:0]  limit;
-    logic [9:0]  limit_b;
-    logic        below;
-    logic        below_b;
-    logic        above_b;
-    logic [10:0] shifted;
-    logic [10:0] shifted_b;
-    logic        apart;
-    logic        requested;
+    state_t             state;
+    logic               paired;
+    logic [1:0]         enable_sync;
+    logic [1:0]         trip_sync;
+    logic [1:0]         trip_b_sync;
+    logic [9:0]         cycles;
+    logic [8:0]         transfers;
+    logic               tripped;
+    logic               tripped_b;
+    logic               held;
+    logic               held_b;
+    logic [8:0]         first;
+    logic               hit;
+    logic               hit_b;
+    logic               at_limit;
+    logic               finished;
+    logic [8:0]         result;
+    logic [8:0]         result_b;
+    logic               overflow;
+    logic               overflow_b;
+    logic signed [10:0] shift;
+    logic signed [10:0] shift_b;
+    logic signed [10:0] skew;
+    logic signed [10:0] margin;
+    logic               above;
+    logic               above_b;
+    logic               below;
+    logic               below_b;
+    logic               apart;
+    logic               requested;
 
     // synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
@@ -107,23 +108,22 @@ module allodet_control (
     assign overflow   = at_limit && !hit;
     assign overflow_b = at_limit && !hit_b;
 
-    // upper compares
-    assign limit      = 10'(baseline) + 10'(threshold);
-    assign limit_b    = 10'(baseline_b) + 10'(threshold);
-    assign above_b    = 10'(result_b) >= limit_b;
+    // shifts from the baselines
+    // every count less a baseline fits 11 signed bits, and so does the difference of two shifts,
+    // so none of the compares wraps round
+    assign shift      = 11'(result) - 11'(baseline);
+    assign shift_b    = 11'(result_b) - 11'(baseline_b);
+    assign skew       = shift - shift_b;
+    assign margin     = 11'(threshold);
 
-    // window mode
-    // count <= baseline - threshold is compared as count + threshold <= baseline, which
-    // cannot wrap round, so with threshold above baseline no count of 1 or more is below
-    assign below      = window && (10'(result) + 10'(threshold) <= 10'(baseline));
-    assign below_b    = window && (10'(result_b) + 10'(threshold) <= 10'(baseline_b));
-
-    // pair difference
-    // |(count - baseline) - (count_b - baseline_b)| >= threshold is compared with each
-    // baseline moved to the other side, so both sides are sums and nothing goes negative
-    assign shifted    = 11'(result) + 11'(baseline_b);
-    assign shifted_b  = 11'(result_b) + 11'(baseline);
-    assign apart      = (shifted >= shifted_b + 11'(threshold)) || (shifted_b >= shifted + 11'(threshold));
+    // compares
+    // upper at shift >= threshold, window mode's lower at shift <= -threshold, and the pair's
+    // |shift - shift_b| >= threshold
+    assign above      = shift >= margin;
+    assign above_b    = shift_b >= margin;
+    assign below      = window && (shift <= -margin);
+    assign below_b    = window && (shift_b <= -margin);
+    assign apart      = (skew >= margin) || (skew <= -margin);
 
     // state machine
     // clock_on gates the phase generator's clock. it is held on while rst_n is low and rises
@@ -210,7 +210,7 @@ module allodet_control (
                             count   <= result;
                             count_b <= paired ? result_b : 9'd0;
                             valid   <= 1'b1;
-                            tamper  <= overflow || below || (10'(result) >= limit)
+                            tamper  <= overflow || below || above
                                        || (paired && (overflow_b || below_b || above_b || apart));
                         end else if (tripped && !held) begin
                             held  <= 1'b1;
