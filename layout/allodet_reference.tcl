@@ -93,16 +93,21 @@ proc gate {x l nf k} {expr {$x + ($k + 0.5 - $nf / 2.0) * ($l + 0.38)}}
 set filter [generate cap_cmim w 62 l 62 wmax 62 lmax 62]
 place xfilter $filter 0 0
 
-# main stack, a row of n-wells at one pitch with a dummy at each end
+# main and boost stacks side by side, each device one wide finger row in its own n-well, sources
+# and wells on a tap below and drains and gates on a strap above
 
-set main_y -22.0
-set main_w 7
-set main_pitch 8.3
-set strap_y [expr {$main_y + $main_w / 2.0 + 0.22}]
-set tap_y [expr {$main_y - $main_w / 2.0 - 0.9}]
+set strap_y -1.18
+set link_y -0.48
+set cross_y 0.22
+set vref_y 0.92
 
-# drains and gates on a strap over the gate contacts, sources and well down to an n-tap
-proc stack_device {name x y w l nf strap_y tap_y tap_half well_half} {
+# Drains and gates go up to a strap over the gate contacts, and sources and the well down to an
+# n-tap. The tap climbs the left side of the device as well, because a finger taller than 20 um is
+# otherwise too far from its tie (LU.a), and straps leave to the right over no tap.
+proc stack_device {name x w l nf} {
+    global strap_y well_left well_right
+    set y [expr {$strap_y - 0.22 - $w / 2.0}]
+    set tap_y [expr {$y - $w / 2.0 - 0.9}]
     mos $name pmos $w $l $nf $x $y up
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [strip $x $l $nf $k]
@@ -112,49 +117,90 @@ proc stack_device {name x y w l nf strap_y tap_y tap_half well_half} {
             rect m1 [expr {$xs - 0.13}] $tap_y [expr {$xs + 0.13}] [expr {$y - $w / 2.0 + 0.12}]
         }
     }
-    set edge [expr {[strip $x $l $nf 0] - 0.13}]
-    rect m1 $edge [expr {$strap_y - 0.105}] [expr {-$edge + 2 * $x}] [expr {$strap_y + 0.105}]
-    tie n [expr {$x - $tap_half}] [expr {$x + $tap_half}] $tap_y
-    rect nwell [expr {$x - $well_half}] [expr {$tap_y - 0.45}] [expr {$x + $well_half}] [expr {$y + $w / 2.0 + 0.31}]
+    set outer [expr {$nf / 2.0 * ($l + 0.38)}]
+    set side [expr {$x - $outer - 0.7}]
+    rect m1 [expr {$x - $outer - 0.13}] [expr {$strap_y - 0.105}] [expr {$x + $outer + 0.13}] [expr {$strap_y + 0.105}]
+    tie n [expr {$side - 0.15}] [expr {$x + $outer - 0.26}] $tap_y
+    set top [expr {$y + $w / 2.0 - 0.2}]
+    rect nsd [expr {$side - 0.15}] $tap_y [expr {$side + 0.15}] $top
+    rect nsc [expr {$side - 0.08}] $tap_y [expr {$side + 0.08}] [expr {$top - 0.07}]
+    rect m1 [expr {$side - 0.15}] $tap_y [expr {$side + 0.15}] $top
+    if {$nf % 2 == 1} {
+        rect m1 $side [expr {$tap_y - 0.15}] [expr {[strip $x $l $nf $nf] + 0.13}] [expr {$tap_y + 0.15}]
+    }
+    set well_left($name) [expr {$side - 0.61}]
+    set well_right($name) [expr {$x + $outer + 0.46}]
+    rect nwell $well_left($name) [expr {$tap_y - 0.45}] $well_right($name) [expr {$y + $w / 2.0 + 0.31}]
+    return $tap_y
+}
+
+# the middle of the gap between two wells, or 0.95 um outside one
+proc gap {left right} {
+    global well_left well_right
+    if {$left eq ""} {return [expr {$well_left($right) - 0.95}]}
+    if {$right eq ""} {return [expr {$well_right($left) + 0.95}]}
+    expr {($well_right($left) + $well_left($right)) / 2.0}
 }
 
 # the strap of one device down to the tap of the next, through the gap between their wells
-proc junction {x strap_y tap_y left right} {
+proc junction {x tap_y left right} {
+    global strap_y
     rect m1 [expr {$x - 0.15}] [expr {$tap_y - 0.15}] [expr {$x + 0.15}] [expr {$strap_y + 0.105}]
     if {$left ne ""} {rect m1 $left [expr {$strap_y - 0.105}] $x [expr {$strap_y + 0.105}]}
     if {$right ne ""} {rect m1 $x [expr {$tap_y - 0.15}] $right [expr {$tap_y + 0.15}]}
 }
 
+# main stack: the upper pair (xmain_1, xmain_2) in the middle and the lower pair (xmain_3,
+# xmain_4) outside it share one centroid, with a shorted dummy at each end
+set order {xdummy_l xmain_3 xmain_1 xmain_2 xmain_4 xdummy_r}
 set index 0
-foreach name {xdummy_l xmain_1 xmain_2 xmain_3 xmain_4 xdummy_r} {
-    set x [expr {($index - 2.5) * $main_pitch}]
-    set main_x($name) $x
-    stack_device $name $x $main_y $main_w 1 4 $strap_y $tap_y 2.5 3.22
+foreach name $order {
+    set main_x($name) [expr {-15.1 + ($index - 2.5) * 5.0}]
+    set main_tap [stack_device $name $main_x($name) 28 1 1]
     incr index
 }
-foreach {left right} {xmain_1 xmain_2 xmain_2 xmain_3 xmain_3 xmain_4} {
-    set x [expr {$main_x($right) - $main_pitch / 2.0}]
-    junction $x $strap_y $tap_y $main_x($left) $main_x($right)
+proc main_gap {left} {
+    global order
+    gap $left [lindex $order [expr {[lsearch $order $left] + 1}]]
 }
 
 # dummies shorted to vdd
 foreach {name side} {xdummy_l -1 xdummy_r 1} {
-    set x [expr {$main_x($name) + $side * $main_pitch / 2.0}]
-    junction $x $strap_y $tap_y $main_x($name) $main_x($name)
+    if {$side < 0} {set x [gap "" $name]} else {set x [gap $name ""]}
+    junction $x $main_tap $main_x($name) $main_x($name)
     set dummy_x($side) $x
     stack $x $strap_y 1 4
 }
 
-# main_top into xmain_1, main_bottom out of xmain_4
-set main_top_x [expr {$main_x(xmain_1) - $main_pitch / 2.0}]
-junction $main_top_x $strap_y $tap_y "" $main_x(xmain_1)
+# main_top into xmain_1, and main_1 from xmain_1 to xmain_2
+set main_top_x [main_gap xmain_3]
+junction $main_top_x $main_tap "" $main_x(xmain_1)
 stack $main_top_x $strap_y 1 4
-set main_bottom_x [expr {$main_x(xmain_4) + $main_pitch / 2.0}]
-rect m1 $main_x(xmain_4) [expr {$strap_y - 0.105}] [expr {$main_bottom_x + 0.15}] [expr {$strap_y + 0.105}]
+junction [main_gap xmain_1] $main_tap $main_x(xmain_1) $main_x(xmain_2)
+
+# vref from the strap of xmain_2 to the tap of xmain_3, on metal2 over the straps
+set x [main_gap xdummy_l]
+rect m1 [expr {$x - 0.15}] [expr {$main_tap - 0.15}] [expr {$x + 0.15}] $link_y
+rect m1 $x [expr {$main_tap - 0.15}] $main_x(xmain_3) [expr {$main_tap + 0.15}]
+via 1 $x $link_y
+rect m1 [expr {$main_x(xmain_2) - 0.15}] $strap_y [expr {$main_x(xmain_2) + 0.15}] $link_y
+via 1 $main_x(xmain_2) $link_y
+hwire m2 $link_y $x $main_x(xmain_2)
+
+# main_3 from the strap of xmain_3 to the tap of xmain_4, on metal3 across
+set x [main_gap xmain_4]
+rect m1 [expr {$x - 0.15}] [expr {$main_tap - 0.15}] [expr {$x + 0.15}] $cross_y
+rect m1 $main_x(xmain_4) [expr {$main_tap - 0.15}] $x [expr {$main_tap + 0.15}]
+stack $x $cross_y 1 3
+rect m1 [expr {$main_x(xmain_3) - 0.15}] $strap_y [expr {$main_x(xmain_3) + 0.15}] $cross_y
+stack $main_x(xmain_3) $cross_y 1 3
+hwire m3 $cross_y $main_x(xmain_3) $x
+
+# main_bottom out of xmain_4
+set main_bottom_x $main_x(xmain_4)
 stack $main_bottom_x $strap_y 1 4
 
 # vref bus to the filter's top plate, taken from the main stack
-set vref_y -17.5
 proc vref_tap {x} {
     global strap_y vref_y
     rect m1 [expr {$x - 0.15}] $strap_y [expr {$x + 0.15}] [expr {$vref_y + 0.15}]
@@ -162,39 +208,30 @@ proc vref_tap {x} {
     hwire m3 $vref_y $x 32.6
 }
 
-# vref between xmain_2 and xmain_3
-vref_tap [expr {$main_x(xmain_3) - $main_pitch / 2.0}]
+# vref at the strap of xmain_2
+vref_tap $main_x(xmain_2)
 
 rect m6 29.5 [expr {$vref_y - 0.82}] 33.42 [expr {$vref_y + 0.82}]
 stack 32.6 $vref_y 3 6
 
-# boost stack
-
-set boost_y -6.5
-set boost_w 10
-set boost_pitch 9.9
-set boost_strap [expr {$boost_y + $boost_w / 2.0 + 0.22}]
-set boost_tap [expr {$boost_y - $boost_w / 2.0 - 0.9}]
+# boost stack, in order from vdd
 
 set index 0
 foreach name {xboost_1 xboost_2 xboost_3 xboost_4} {
-    set x [expr {($index - 1.5) * $boost_pitch}]
-    set boost_x($name) $x
-    stack_device $name $x $boost_y $boost_w 0.5 8 $boost_strap $boost_tap 3.3 3.98
+    set boost_x($name) [expr {15.77 + ($index - 1.5) * 7.2}]
+    set boost_tap [stack_device $name $boost_x($name) 20 0.5 4]
     incr index
 }
 foreach {left right} {xboost_1 xboost_2 xboost_2 xboost_3 xboost_3 xboost_4} {
-    set x [expr {$boost_x($right) - $boost_pitch / 2.0}]
-    junction $x $boost_strap $boost_tap $boost_x($left) $boost_x($right)
+    junction [gap $left $right] $boost_tap $boost_x($left) $boost_x($right)
 }
-set boost_top_x [expr {$boost_x(xboost_1) - $boost_pitch / 2.0}]
-junction $boost_top_x $boost_strap $boost_tap "" $boost_x(xboost_1)
-stack $boost_top_x $boost_strap 1 4
-set boost_middle_x 0.0
-stack $boost_middle_x $boost_strap 1 4
-set boost_bottom_x [expr {$boost_x(xboost_4) + $boost_pitch / 2.0}]
-rect m1 $boost_x(xboost_4) [expr {$boost_strap - 0.105}] [expr {$boost_bottom_x + 0.15}] [expr {$boost_strap + 0.105}]
-stack $boost_bottom_x $boost_strap 1 4
+set boost_top_x [gap "" xboost_1]
+junction $boost_top_x $boost_tap "" $boost_x(xboost_1)
+stack $boost_top_x $strap_y 1 4
+set boost_middle_x [gap xboost_2 xboost_3]
+stack $boost_middle_x $strap_y 1 4
+set boost_bottom_x $boost_x(xboost_4)
+stack $boost_bottom_x $strap_y 1 4
 
 # switches, pass pair and decoding: nmos gates up from the vss rail, pmos gates down from the
 # vdd rail, and a channel of metal3 tracks between them
@@ -204,9 +241,10 @@ set vdd_y 26.0
 set nmos_bottom 3.0
 set pmos_top 25.0
 
-foreach {net y} {main_top 9.5 boost_middle 9.5 main_bottom 9.5 boost_top 10.25 vref 10.25 boost_bottom 10.25
-                 enable 11.0 wake 11.75 enable_b 12.5 boost_b 13.25 boost 14.0} {
+set y 9.5
+foreach net {main_top main_bottom boost_top boost_middle boost_bottom vref enable wake enable_b boost_b boost} {
     set track($net) $y
+    set y [expr {$y + 0.75}]
     set columns($net) {}
     set span($net) {}
 }
@@ -294,7 +332,7 @@ ndevice xboost_pass_n 2 1 -1.0 boost 0.9 {vref boost_middle}
 pdevice xboost_pass_p 4 1 -1.0 boost_b 1.4 {vref boost_middle}
 ndevice xdischarge 0.3 1 3.0 enable_b 0.75 {rail vref}
 pdevice xmain_top 5 1 -16.0 enable_b 0.75 {rail main_top}
-pdevice xboost_top 6 4 -20.0 boost_b 0.75 {boost_top rail boost_top rail boost_top}
+pdevice xboost_top 12 2 -20.0 boost_b 0.75 {boost_top rail boost_top}
 ndevice xmain_bottom 2 1 14.0 enable 0.75 {rail main_bottom}
 ndevice xboost_bottom 5 2 18.0 boost 0.75 {rail boost_bottom rail}
 
@@ -308,15 +346,16 @@ foreach x [list $xa $xb] {rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$
 # rails, ties and the logic well
 rect m1 -30.0 [expr {$vss_y - 0.2}] 30.0 [expr {$vss_y + 0.2}]
 tie p -29.5 29.5 $vss_y
-rect m1 -25.2 [expr {$vdd_y - 0.2}] 25.2 [expr {$vdd_y + 0.2}]
+rect m1 -30.9 [expr {$vdd_y - 0.2}] 25.2 [expr {$vdd_y + 0.2}]
 tie n -21.5 -0.3 $vdd_y
 rect nwell -21.8 18.6 0.0 26.5
-foreach x {-28.0 -14.0 8.0 28.0} {stack $x $vss_y 1 5}
+rect nwell -21.8 12.5 -18.4 18.6
+foreach x {-24.0 -6.0 10.0 24.0} {stack $x $vss_y 1 5}
 
 # long columns on metal4
 foreach {net x y} [list main_top $main_top_x $strap_y main_bottom $main_bottom_x $strap_y \
-                        boost_top $boost_top_x $boost_strap boost_middle $boost_middle_x $boost_strap \
-                        boost_bottom $boost_bottom_x $boost_strap vref 4.5 $vref_y] {
+                        boost_top $boost_top_x $strap_y boost_middle $boost_middle_x $strap_y \
+                        boost_bottom $boost_bottom_x $strap_y vref 4.5 $vref_y] {
     vwire m4 $x $y $track($net)
     via 3 $x $track($net)
     lappend span($net) $x
