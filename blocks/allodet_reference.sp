@@ -12,19 +12,19 @@ xboost_inv_n boost boost_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * main stack
 xmain_top main_top enable_b vdd vdd sg13_lv_pmos w=5u l=0.13u     $ 2 mv drop at ff, equal to the bottom switch
-xmain_1 main_1 main_1 main_top main_top sg13_lv_pmos w=28u l=1u     $ 0.6 ua at tt, 21 na and tau 9 us at ss
-xmain_2 vref vref main_1 main_1 sg13_lv_pmos w=28u l=1u     $ 28 um2 each, 0.4 mv sigma on vref
-xmain_3 main_3 main_3 vref vref sg13_lv_pmos w=28u l=1u
-xmain_4 main_bottom main_bottom main_3 main_3 sg13_lv_pmos w=28u l=1u
+xmain_1 main_1 main_1 main_top main_top sg13_lv_pmos w=28u l=1u ng=3     $ 0.6 ua at tt, 21 na and tau 9 us at ss
+xmain_2 vref vref main_1 main_1 sg13_lv_pmos w=28u l=1u ng=3     $ 28 um2 each, 0.4 mv sigma on vref
+xmain_3 main_3 main_3 vref vref sg13_lv_pmos w=28u l=1u ng=3
+xmain_4 main_bottom main_bottom main_3 main_3 sg13_lv_pmos w=28u l=1u ng=3
 xmain_bottom main_bottom enable vss vss sg13_lv_nmos w=2u l=0.13u     $ same drop as the top switch
 
 * wake-up boost stack
-xboost_top boost_top boost_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=2     $ 2 mv drop at ff, equal to the bottom switch
-xboost_1 boost_1 boost_1 boost_top boost_top sg13_lv_pmos w=80u l=0.5u ng=4     $ 4 to 5x the main current, 2 us tau at ss
-xboost_2 boost_middle boost_middle boost_1 boost_1 sg13_lv_pmos w=80u l=0.5u ng=4     $ 40 um2 each, close match to the main stack
-xboost_3 boost_3 boost_3 boost_middle boost_middle sg13_lv_pmos w=80u l=0.5u ng=4
-xboost_4 boost_bottom boost_bottom boost_3 boost_3 sg13_lv_pmos w=80u l=0.5u ng=4
-xboost_bottom boost_bottom boost vss vss sg13_lv_nmos w=10u l=0.13u ng=2     $ same drop as the top switch
+xboost_top boost_top boost_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=3     $ 2 mv drop at ff, equal to the bottom switch
+xboost_1 boost_1 boost_1 boost_top boost_top sg13_lv_pmos w=80u l=0.5u ng=8     $ 4 to 5x the main current, 2 us tau at ss
+xboost_2 boost_middle boost_middle boost_1 boost_1 sg13_lv_pmos w=80u l=0.5u ng=8     $ 40 um2 each, close match to the main stack
+xboost_3 boost_3 boost_3 boost_middle boost_middle sg13_lv_pmos w=80u l=0.5u ng=8
+xboost_4 boost_bottom boost_bottom boost_3 boost_3 sg13_lv_pmos w=80u l=0.5u ng=8
+xboost_bottom boost_bottom boost vss vss sg13_lv_nmos w=10u l=0.13u     $ same drop as the top switch
 
 * The boost midpoint is cut from vref when released, so charge left in the idle stack cannot leak onto the filter.
 xboost_pass_n vref boost boost_middle vss sg13_lv_nmos w=2u l=0.13u     $ wide, near threshold at midrail at ss

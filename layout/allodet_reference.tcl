@@ -93,19 +93,18 @@ proc gate {x l nf k} {expr {$x + ($k + 0.5 - $nf / 2.0) * ($l + 0.38)}}
 set filter [generate cap_cmim w 62 l 62 wmax 62 lmax 62]
 place xfilter $filter 0 0
 
-# main and boost stacks side by side, each device one wide finger row in its own n-well, sources
-# and wells on a tap below and drains and gates on a strap above
+# main stack below and boost stack above, each device in its own n-well with its source and well
+# on a tap below it and its drains and gates on a strap above it; no finger is wider than the
+# 10 um that the kit's model is valid for
 
-set strap_y -1.18
-set link_y -0.48
-set cross_y 0.22
-set vref_y 0.92
+set main_strap -17.5
+set link_y [expr {$main_strap + 0.7}]
+set cross_y [expr {$main_strap + 1.4}]
+set vref_y [expr {$main_strap + 2.1}]
+set boost_strap -1.28
 
-# Drains and gates go up to a strap over the gate contacts, and sources and the well down to an
-# n-tap. The tap climbs the left side of the device as well, because a finger taller than 20 um is
-# otherwise too far from its tie (LU.a), and straps leave to the right over no tap.
-proc stack_device {name x w l nf} {
-    global strap_y well_left well_right
+proc stack_device {name x w l nf strap_y} {
+    global well_left well_right
     set y [expr {$strap_y - 0.22 - $w / 2.0}]
     set tap_y [expr {$y - $w / 2.0 - 0.9}]
     mos $name pmos $w $l $nf $x $y up
@@ -118,17 +117,11 @@ proc stack_device {name x w l nf} {
         }
     }
     set outer [expr {$nf / 2.0 * ($l + 0.38)}]
-    set side [expr {$x - $outer - 0.7}]
-    rect m1 [expr {$x - $outer - 0.13}] [expr {$strap_y - 0.105}] [expr {$x + $outer + 0.13}] [expr {$strap_y + 0.105}]
-    tie n [expr {$side - 0.15}] [expr {$x + $outer - 0.26}] $tap_y
-    set top [expr {$y + $w / 2.0 - 0.2}]
-    rect nsd [expr {$side - 0.15}] $tap_y [expr {$side + 0.15}] $top
-    rect nsc [expr {$side - 0.08}] $tap_y [expr {$side + 0.08}] [expr {$top - 0.07}]
-    rect m1 [expr {$side - 0.15}] $tap_y [expr {$side + 0.15}] $top
-    if {$nf % 2 == 1} {
-        rect m1 $side [expr {$tap_y - 0.15}] [expr {[strip $x $l $nf $nf] + 0.13}] [expr {$tap_y + 0.15}]
+    foreach y1 [list [expr {$strap_y - 0.105}] [expr {$tap_y - 0.15}]] y2 [list [expr {$strap_y + 0.105}] [expr {$tap_y + 0.15}]] {
+        rect m1 [expr {$x - $outer - 0.13}] $y1 [expr {$x + $outer + 0.13}] $y2
     }
-    set well_left($name) [expr {$side - 0.61}]
+    tie n [expr {$x - $outer + 0.26}] [expr {$x + $outer - 0.26}] $tap_y
+    set well_left($name) [expr {$x - $outer - 0.46}]
     set well_right($name) [expr {$x + $outer + 0.46}]
     rect nwell $well_left($name) [expr {$tap_y - 0.45}] $well_right($name) [expr {$y + $w / 2.0 + 0.31}]
     return $tap_y
@@ -143,21 +136,22 @@ proc gap {left right} {
 }
 
 # the strap of one device down to the tap of the next, through the gap between their wells
-proc junction {x tap_y left right} {
-    global strap_y
+proc junction {x strap_y tap_y left right} {
     rect m1 [expr {$x - 0.15}] [expr {$tap_y - 0.15}] [expr {$x + 0.15}] [expr {$strap_y + 0.105}]
     if {$left ne ""} {rect m1 $left [expr {$strap_y - 0.105}] $x [expr {$strap_y + 0.105}]}
     if {$right ne ""} {rect m1 $x [expr {$tap_y - 0.15}] $right [expr {$tap_y + 0.15}]}
 }
 
-# main stack: the upper pair (xmain_1, xmain_2) in the middle and the lower pair (xmain_3,
-# xmain_4) outside it share one centroid, with a shorted dummy at each end
+# The upper pair (xmain_1, xmain_2) sits between the lower pair (xmain_3, xmain_4), so both
+# halves of the divider share one centroid, and a one-finger dummy closes each end.
 set order {xdummy_l xmain_3 xmain_1 xmain_2 xmain_4 xdummy_r}
-set index 0
+set edge -17.42
 foreach name $order {
-    set main_x($name) [expr {-15.1 + ($index - 2.5) * 5.0}]
-    set main_tap [stack_device $name $main_x($name) 28 1 1]
-    incr index
+    if {[string match xdummy* $name]} {set nf 1} else {set nf 3}
+    set half [expr {$nf / 2.0 * 1.38 + 0.46}]
+    set main_x($name) [expr {$edge + $half}]
+    set main_tap [stack_device $name $main_x($name) 9.33 1 $nf $main_strap]
+    set edge [expr {$edge + 2 * $half + 2.0}]
 }
 proc main_gap {left} {
     global order
@@ -167,23 +161,23 @@ proc main_gap {left} {
 # dummies shorted to vdd
 foreach {name side} {xdummy_l -1 xdummy_r 1} {
     if {$side < 0} {set x [gap "" $name]} else {set x [gap $name ""]}
-    junction $x $main_tap $main_x($name) $main_x($name)
+    junction $x $main_strap $main_tap $main_x($name) $main_x($name)
     set dummy_x($side) $x
-    stack $x $strap_y 1 4
+    stack $x $main_strap 1 4
 }
 
 # main_top into xmain_1, and main_1 from xmain_1 to xmain_2
 set main_top_x [main_gap xmain_3]
-junction $main_top_x $main_tap "" $main_x(xmain_1)
-stack $main_top_x $strap_y 1 4
-junction [main_gap xmain_1] $main_tap $main_x(xmain_1) $main_x(xmain_2)
+junction $main_top_x $main_strap $main_tap "" $main_x(xmain_1)
+stack $main_top_x $main_strap 1 4
+junction [main_gap xmain_1] $main_strap $main_tap $main_x(xmain_1) $main_x(xmain_2)
 
 # vref from the strap of xmain_2 to the tap of xmain_3, on metal2 over the straps
 set x [main_gap xdummy_l]
 rect m1 [expr {$x - 0.15}] [expr {$main_tap - 0.15}] [expr {$x + 0.15}] $link_y
 rect m1 $x [expr {$main_tap - 0.15}] $main_x(xmain_3) [expr {$main_tap + 0.15}]
 via 1 $x $link_y
-rect m1 [expr {$main_x(xmain_2) - 0.15}] $strap_y [expr {$main_x(xmain_2) + 0.15}] $link_y
+rect m1 [expr {$main_x(xmain_2) - 0.15}] $main_strap [expr {$main_x(xmain_2) + 0.15}] $link_y
 via 1 $main_x(xmain_2) $link_y
 hwire m2 $link_y $x $main_x(xmain_2)
 
@@ -192,18 +186,18 @@ set x [main_gap xmain_4]
 rect m1 [expr {$x - 0.15}] [expr {$main_tap - 0.15}] [expr {$x + 0.15}] $cross_y
 rect m1 $main_x(xmain_4) [expr {$main_tap - 0.15}] $x [expr {$main_tap + 0.15}]
 stack $x $cross_y 1 3
-rect m1 [expr {$main_x(xmain_3) - 0.15}] $strap_y [expr {$main_x(xmain_3) + 0.15}] $cross_y
+rect m1 [expr {$main_x(xmain_3) - 0.15}] $main_strap [expr {$main_x(xmain_3) + 0.15}] $cross_y
 stack $main_x(xmain_3) $cross_y 1 3
 hwire m3 $cross_y $main_x(xmain_3) $x
 
 # main_bottom out of xmain_4
 set main_bottom_x $main_x(xmain_4)
-stack $main_bottom_x $strap_y 1 4
+stack $main_bottom_x $main_strap 1 4
 
 # vref bus to the filter's top plate, taken from the main stack
 proc vref_tap {x} {
-    global strap_y vref_y
-    rect m1 [expr {$x - 0.15}] $strap_y [expr {$x + 0.15}] [expr {$vref_y + 0.15}]
+    global main_strap vref_y
+    rect m1 [expr {$x - 0.15}] $main_strap [expr {$x + 0.15}] [expr {$vref_y + 0.15}]
     stack $x $vref_y 1 3
     hwire m3 $vref_y $x 32.6
 }
@@ -218,20 +212,21 @@ stack 32.6 $vref_y 3 6
 
 set index 0
 foreach name {xboost_1 xboost_2 xboost_3 xboost_4} {
-    set boost_x($name) [expr {15.77 + ($index - 1.5) * 7.2}]
-    set boost_tap [stack_device $name $boost_x($name) 20 0.5 4]
+    set boost_x($name) [expr {($index - 1.5) * 9.9}]
+    set boost_tap [stack_device $name $boost_x($name) 10 0.5 8 $boost_strap]
     incr index
 }
 foreach {left right} {xboost_1 xboost_2 xboost_2 xboost_3 xboost_3 xboost_4} {
-    junction [gap $left $right] $boost_tap $boost_x($left) $boost_x($right)
+    junction [gap $left $right] $boost_strap $boost_tap $boost_x($left) $boost_x($right)
 }
 set boost_top_x [gap "" xboost_1]
-junction $boost_top_x $boost_tap "" $boost_x(xboost_1)
-stack $boost_top_x $strap_y 1 4
+junction $boost_top_x $boost_strap $boost_tap "" $boost_x(xboost_1)
+stack $boost_top_x $boost_strap 1 4
 set boost_middle_x [gap xboost_2 xboost_3]
-stack $boost_middle_x $strap_y 1 4
-set boost_bottom_x $boost_x(xboost_4)
-stack $boost_bottom_x $strap_y 1 4
+stack $boost_middle_x $boost_strap 1 4
+set boost_bottom_x [gap xboost_4 ""]
+rect m1 $boost_x(xboost_4) [expr {$boost_strap - 0.105}] [expr {$boost_bottom_x + 0.15}] [expr {$boost_strap + 0.105}]
+stack $boost_bottom_x $boost_strap 1 4
 
 # switches, pass pair and decoding: nmos gates up from the vss rail, pmos gates down from the
 # vdd rail, and a channel of metal3 tracks between them
@@ -242,7 +237,7 @@ set nmos_bottom 3.0
 set pmos_top 25.0
 
 set y 9.5
-foreach net {main_top main_bottom boost_top boost_middle boost_bottom vref enable wake enable_b boost_b boost} {
+foreach net {main_top main_bottom boost_bottom boost_top boost_middle vref enable wake boost_b enable_b boost} {
     set track($net) $y
     set y [expr {$y + 0.75}]
     set columns($net) {}
@@ -332,9 +327,9 @@ ndevice xboost_pass_n 2 1 -1.0 boost 0.9 {vref boost_middle}
 pdevice xboost_pass_p 4 1 -1.0 boost_b 1.4 {vref boost_middle}
 ndevice xdischarge 0.3 1 3.0 enable_b 0.75 {rail vref}
 pdevice xmain_top 5 1 -16.0 enable_b 0.75 {rail main_top}
-pdevice xboost_top 12 2 -20.0 boost_b 0.75 {boost_top rail boost_top}
+pdevice xboost_top 8 3 -21.0 boost_b 0.75 {boost_top rail boost_top rail}
 ndevice xmain_bottom 2 1 14.0 enable 0.75 {rail main_bottom}
-ndevice xboost_bottom 5 2 18.0 boost 0.75 {rail boost_bottom rail}
+ndevice xboost_bottom 10 1 18.0 boost 0.75 {rail boost_bottom}
 
 # boost_series between the nand's nmos, under the devices
 set y [expr {$vss_y + 0.6}]
@@ -346,23 +341,23 @@ foreach x [list $xa $xb] {rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$
 # rails, ties and the logic well
 rect m1 -30.0 [expr {$vss_y - 0.2}] 30.0 [expr {$vss_y + 0.2}]
 tie p -29.5 29.5 $vss_y
-rect m1 -30.9 [expr {$vdd_y - 0.2}] 25.2 [expr {$vdd_y + 0.2}]
+rect m1 -25.2 [expr {$vdd_y - 0.2}] 25.2 [expr {$vdd_y + 0.2}]
 tie n -21.5 -0.3 $vdd_y
 rect nwell -21.8 18.6 0.0 26.5
-rect nwell -21.8 12.5 -18.4 18.6
-foreach x {-24.0 -6.0 10.0 24.0} {stack $x $vss_y 1 5}
+rect nwell -22.5 16.5 -19.4 26.5
+foreach x {-28.0 -14.0 8.0 28.0} {stack $x $vss_y 1 5}
 
 # long columns on metal4
-foreach {net x y} [list main_top $main_top_x $strap_y main_bottom $main_bottom_x $strap_y \
-                        boost_top $boost_top_x $strap_y boost_middle $boost_middle_x $strap_y \
-                        boost_bottom $boost_bottom_x $strap_y vref 4.5 $vref_y] {
+foreach {net x y} [list main_top $main_top_x $main_strap main_bottom $main_bottom_x $main_strap \
+                        boost_top $boost_top_x $boost_strap boost_middle $boost_middle_x $boost_strap \
+                        boost_bottom $boost_bottom_x $boost_strap vref 4.5 $vref_y] {
     vwire m4 $x $y $track($net)
     via 3 $x $track($net)
     lappend span($net) $x
 }
 via 3 4.5 $vref_y
 foreach side {-1 1} {
-    vwire m4 $dummy_x($side) $strap_y $vdd_y
+    vwire m4 $dummy_x($side) $main_strap $vdd_y
     stack $dummy_x($side) $vdd_y 1 4
 }
 
