@@ -466,15 +466,20 @@ MIM to keep its coupling to Cp2 small, which leaves 2.82 fF of wiring and coupli
 comparator the input pair is a common-centroid quad of two rows, each device split into two halves on the
 diagonals, with a dummy at each end of both rows, and the p and n halves of the circuit are mirrored.
 
-In the reference the four main-stack devices (28 um by 1 um, four fingers each) form one row at an 8.3 um
-pitch, in order from vdd, all in one orientation and with a dummy at each end. Each sits in its own n-well,
-whose tap is strapped to the device's source, and each drain and gate strap reaches the next device's tap
-between the wells. The dummies have every terminal and their wells on vdd. The boost stack forms a second
-row of four devices in their own wells, and the switches, the pass pair, the discharge device and the enable
-and boost gates form a row of nmos and a row of pmos above them. The 62 um square filter lies over all of
+In the reference the four main-stack devices (28 um by 1 um, three 9.33 um fingers each) form one row, all
+in one orientation, in the order xmain_3, xmain_1, xmain_2, xmain_4, so the upper and lower halves of the
+divider share one centroid. A one-finger dummy closes each end, with every terminal and its well on vdd.
+Each device sits in its own n-well, whose tap below it is strapped to the device's source, and its drain
+and gate strap above it reaches the next device's tap through a gap between the wells or, where the next
+device is not beside it, on Metal2 or Metal3 over the straps. The boost stack forms a second row of four
+devices in their own wells (eight 10 um fingers each), and the switches, the pass pair, the discharge
+device and the enable and boost gates form a row of nmos and a row of pmos above them, with a Metal3 track
+for each net between the rows. No finger is wider than 10 um, the width up to which the kit's MOS model is
+valid, so the extracted reference has 63 MOS devices (``signoff extract signoff/core.toml
+allodet_reference``, 2026-12-25), of which 2 are the dummies. The 62 um square filter lies over all of
 it, so the devices are wired on Metal1 to Metal4 below its Metal5 plate, and vref reaches the top plate
-through a TopMetal1 tab. The reference-tap fault moves the one call that taps vref between the second and
-third main devices.
+through a TopMetal1 tab. The reference-tap fault moves the one call that taps vref from the strap of
+xmain_2 to that of xmain_1.
 
 The phase generator is one row of pmos in an n-well over one row of nmos, with a Metal3 channel between
 them in which each net has its own track. nmos terminals rise to their tracks on Metal2 and pmos terminals

@@ -368,3 +368,17 @@ and 2 stopped with 'timestep too small' at 42.38 and 78.13 us. Copies of both st
 against 216 s, where ``chgtol=1e-15`` took 322 s and ``reltol=5e-5`` 251 s (scratch copies, one core
 each). With it ``make wake-mismatch`` converted all four runs (147, 147, 147 and 144, each equal to the
 next conversion's count, wake 13.90 us).
+
+Reference fingers wider than the model's range
+----------------------------------------------
+
+To cut the extracted reference from 75 MOS devices to 39, the main-stack devices were first drawn as one
+28 um finger each and the boost devices as four 20 um fingers each (2026-12-25). DRC and LVS passed, but
+``signoff sim signoff/core.toml reference --corner ss`` gave a settling time of 48.3 us against at most
+20, with vref at 0.488 of vdd at the end of the run and a release step of -5.3 mV. The schematic with the
+same fingers gave the same. A plain operating point of each stack at ss and 0 C gave 1.3 nA through the
+main stack and 30 nA through the boost stack, against 21 nA and 83 nA with 7 um and 10 um fingers, because
+the kit's MOS model is valid only up to 10 um a finger and its current falls away above about 14 um. The
+wake bench at ss on that layout stopped with 'timestep too small' at 27.9 us, which was not looked into
+further. Fix: no finger is wider than 10 um (three 9.33 um fingers for each main-stack device, eight 10 um
+fingers for each boost device), which gives 63 devices.

@@ -179,12 +179,17 @@ before window mode and the shorter WAKE took 4872 s.
 
 Before the reference and the phase generator were drawn, the same deck took 131 s on an earlier machine,
 and the extracted reference takes most of the rise to 222 s. Magic extracts each finger as its own
-device, so the reference has 75 MOS devices in every whole-circuit run in place of the schematic's 24, 8
-of them the fingers of its two shorted dummies. On the slower machine the single-conversion deck with the
+device, so the reference then had 75 MOS devices in every whole-circuit run in place of the schematic's
+24, 8 of them the fingers of its two shorted dummies. On the slower machine the single-conversion deck with the
 reference as a schematic and the other three blocks extracted took 163 s against 222 to 228 s drawn
 (2026-12-24, scratch configuration, one core), while with the phase generator as a schematic it took 239
-s, so the drawn phase generator (58 devices) costs nothing that shows. Fewer, wider fingers in the
-reference's two stacks would take back about half of those devices.
+s, so the drawn phase generator (58 devices) costs nothing that shows. The reference now has 63 extracted MOS
+devices (`signoff extract`, 2026-12-25): three fingers for each main-stack device, one for each dummy,
+one for the boost stack's bottom switch and three for its top switch. Fewer, wider fingers would leave
+the range of the kit's MOS model, which is valid up to 10 um a finger. With one 28 um finger for each
+main-stack device and four 20 um fingers for each boost device (39 devices) the model gave 1.3 nA and
+30 nA through the two stacks at ss, 0 C, against 21 nA and 83 nA with the fingers of the schematic, and
+the startup row missed at ss (failure notes, "Reference fingers wider than the model's range").
 
 A whole-circuit run's time follows the number of devices that every step evaluates (measured on
 2026-12-23: 92% of a run is loading the devices, each MOS transistor about the same). The phase generator
