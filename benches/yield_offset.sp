@@ -2,6 +2,10 @@ Allodet comparator offset: binary search of the pin level against the settled re
 
 .include pin.sp
 
+* The current tolerance is the harness's 10 pA: one mismatch sample stalled in the pad's ESD diode at
+* the default.
+.option abstol=1e-11
+
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
 vwake wake 0 0

@@ -608,6 +608,14 @@ README for the run) gave:
 The comparator's offset dominates, as the budget expected (1.9 of 2.3 counts in sigma). With the reference
 tapped one device up the stack (the planted fault) the ratio is 2.0 on every sample.
 
+The table comes from the reference with four 7 um fingers for each main-stack device. With the redrawn
+reference (three 9.33 um fingers each, see Layout), ``signoff sim signoff/allodet.toml yield --corner tt
+--samples 30 -j 2`` on 2026-12-25 met every row: offset sigma 3.99 mV, vref ratio error sigma 0.527 mV,
+release step -1.52 to 1.38 mV at 3 sigma, step sigma 0.230 count and count ratio 0.971 to 1.034 at 3
+sigma. The ratio error and the release step are wider than before (0.325 mV and -0.89 to 0.91 mV), which
+was not looked into further. The same bench with the reference-tap fault planted, on 3 samples, gave a
+ratio error of 299 mV and a count ratio of 1.95 to 2.12.
+
 ``make supply-offsets`` runs the same 30 samples and then the model over supply on the three-sigma die
 (last run on 2026-12-23, with the earlier phase generator's timing in the transfer deck),
 the mean plus or minus three sigma of the comparator offset and vref's error together, which are fixed in
@@ -683,6 +691,10 @@ transfer`` at each corner (gaps and step, final layout). The energy split is in 
    * - step_counts, tt
      - 167.7
      - 158.9
+
+The extracted startup figures are those of the reference with four fingers for each main-stack device.
+The redrawn reference gave 0.381, 9.08 and 0.045 us at tt, ss and ff (``signoff sim signoff/core.toml
+reference`` at each corner, 2026-12-25, extracted).
 
 The schematic phase generator misses the 3 ns gap at ff by 0.04 ns, because without wiring its two delay
 nodes carry only their gates. The extracted delay nodes carry 2.35 and 3.2 fF, which sets the gaps that

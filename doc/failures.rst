@@ -382,3 +382,13 @@ the kit's MOS model is valid only up to 10 um a finger and its current falls awa
 wake bench at ss on that layout stopped with 'timestep too small' at 27.9 us, which was not looked into
 further. Fix: no finger is wider than 10 um (three 9.33 um fingers for each main-stack device, eight 10 um
 fingers for each boost device), which gives 63 devices.
+
+Offset search stalled on a yield sample
+---------------------------------------
+
+With the reference redrawn with 63 devices, the mismatch draws of the yield samples moved, and sample 4 of
+``signoff sim signoff/allodet.toml yield --corner tt --samples 30`` (2026-12-25) stopped in the offset
+search with 'timestep too small' at 64 ns, where ngspice named the pad's upper ESD diode, so the bench gave
+no figure. A copy of that deck converted with ``abstol=1e-11``, with ``chgtol=1e-15`` or with
+``reltol=5e-5`` (offsets of 3.74, 3.74 and 3.69 mV). Fix: the offset deck takes the harness's
+``abstol=1e-11``.

@@ -188,8 +188,12 @@ devices (`signoff extract`, 2026-12-25): three fingers for each main-stack devic
 one for the boost stack's bottom switch and three for its top switch. Fewer, wider fingers would leave
 the range of the kit's MOS model, which is valid up to 10 um a finger. With one 28 um finger for each
 main-stack device and four 20 um fingers for each boost device (39 devices) the model gave 1.3 nA and
-30 nA through the two stacks at ss, 0 C, against 21 nA and 83 nA with the fingers of the schematic, and
-the startup row missed at ss (failure notes, "Reference fingers wider than the model's range").
+30 nA through the two stacks at ss, 0 C, against 21 nA and 83 nA with 7 um and 10 um fingers, and
+the startup row missed at ss (failure notes, "Reference fingers wider than the model's range"). The
+reference as now drawn was run on 2026-12-25 (extracted blocks, one bench at one corner): startup 0.381,
+9.08 and 0.045 us at tt, ss and ff (`signoff sim signoff/core.toml reference`), wake 13.90 us at ss and at tt
+(`signoff sim signoff/allodet.toml wake`, 147 and 147 counts at ss, 160 and 160 at tt), and the yield bench at tt on 30
+samples as in the datasheet's section on mismatch.
 
 A whole-circuit run's time follows the number of devices that every step evaluates (measured on
 2026-12-23: 92% of a run is loading the devices, each MOS transistor about the same). The phase generator
