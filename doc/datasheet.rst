@@ -543,15 +543,20 @@ MIM to keep its coupling to Cp2 small, which leaves 2.82 fF of wiring and coupli
 comparator the input pair is a common-centroid quad of two rows, each device split into two halves on the
 diagonals, with a dummy at each end of both rows, and the p and n halves of the circuit are mirrored.
 
-In the reference the four main-stack devices (28 um by 1 um, four fingers each) form one row at an 8.3 um
-pitch, in order from vdd, all in one orientation and with a dummy at each end. Each sits in its own n-well,
-whose tap is strapped to the device's source, and each drain and gate strap reaches the next device's tap
-between the wells. The dummies have every terminal and their wells on vdd. The boost stack forms a second
-row of four devices in their own wells, and the switches, the pass pair, the discharge device and the enable
-and boost gates form a row of nmos and a row of pmos above them. The 62 um square filter lies over all of
+In the reference the four main-stack devices (28 um by 1 um, three 9.33 um fingers each) form one row, all
+in one orientation, in the order xmain_3, xmain_1, xmain_2, xmain_4, so the upper and lower halves of the
+divider share one centroid. A one-finger dummy closes each end, with every terminal and its well on vdd.
+Each device sits in its own n-well, whose tap below it is strapped to the device's source, and its drain
+and gate strap above it reaches the next device's tap through a gap between the wells or, where the next
+device is not beside it, on Metal2 or Metal3 over the straps. The boost stack forms a second row of four
+devices in their own wells (eight 10 um fingers each), and the switches, the pass pair, the discharge
+device and the enable and boost gates form a row of nmos and a row of pmos above them, with a Metal3 track
+for each net between the rows. No finger is wider than 10 um, the width up to which the kit's MOS model is
+valid, so the extracted reference has 63 MOS devices (``signoff extract signoff/core.toml
+allodet_reference``, 2026-12-25), of which 2 are the dummies. The 62 um square filter lies over all of
 it, so the devices are wired on Metal1 to Metal4 below its Metal5 plate, and vref reaches the top plate
-through a TopMetal1 tab. The reference-tap fault moves the one call that taps vref between the second and
-third main devices.
+through a TopMetal1 tab. The reference-tap fault moves the one call that taps vref from the strap of
+xmain_2 to that of xmain_1.
 
 The phase generator is one row of pmos in an n-well over one row of nmos, with a Metal3 channel between
 them in which each net has its own track. nmos terminals rise to their tracks on Metal2 and pmos terminals
@@ -680,6 +685,14 @@ README for the run) gave:
 The comparator's offset dominates, as the budget expected (1.9 of 2.3 counts in sigma). With the reference
 tapped one device up the stack (the planted fault) the ratio is 2.0 on every sample.
 
+The table comes from the reference with four 7 um fingers for each main-stack device. With the redrawn
+reference (three 9.33 um fingers each, see Layout), ``signoff sim signoff/allodet.toml yield --corner tt
+--samples 30 -j 2`` on 2026-12-25 met every row: offset sigma 3.99 mV, vref ratio error sigma 0.527 mV,
+release step -1.52 to 1.38 mV at 3 sigma, step sigma 0.230 count and count ratio 0.971 to 1.034 at 3
+sigma. The ratio error and the release step are wider than before (0.325 mV and -0.89 to 0.91 mV), which
+was not looked into further. The same bench with the reference-tap fault planted, on 3 samples, gave a
+ratio error of 299 mV and a count ratio of 1.95 to 2.12.
+
 ``make supply-offsets`` runs the same 30 samples and then the model over supply on the three-sigma die
 (last run on 2026-12-23, with the earlier phase generator's timing in the transfer deck),
 the mean plus or minus three sigma of the comparator offset and vref's error together, which are fixed in
@@ -755,6 +768,10 @@ transfer`` at each corner (gaps and step, final layout). The energy split is in 
    * - step_counts, tt
      - 167.7
      - 158.9
+
+The extracted startup figures are those of the reference with four fingers for each main-stack device.
+The redrawn reference gave 0.381, 9.08 and 0.045 us at tt, ss and ff (``signoff sim signoff/core.toml
+reference`` at each corner, 2026-12-25, extracted).
 
 The schematic phase generator misses the 3 ns gap at ff by 0.04 ns, because without wiring its two delay
 nodes carry only their gates. The extracted delay nodes carry 2.35 and 3.2 fF, which sets the gaps that
