@@ -529,12 +529,13 @@ The four analog blocks are drawn by Magic scripts from the kit's device generato
 The area and wiring figures are signoff's ``area_um2`` and ``wiring_fF`` of the core configuration
 (``signoff run signoff/core.toml`` on 2026-12-24), and the sizes are the bounding boxes of the GDS. The four
 cells take 6281.7 um2, of which the reference's filter sets 4109.3. The control logic's standard cells
-take 15271.8 um2 after clock tree synthesis and timing repair, placed in a core of 34939.9 um2 sized for
+take 11015.2 um2 after clock tree synthesis and timing repair, placed in a core of 24251.3 um2 sized for
 40% utilisation of the synthesised cells (``signoff sim signoff/allodet.toml flow``, 2026-12-25, with the
 pair inputs). The single-channel control before the pair gave 5484.9 um2 in a core of 12154.7 um2. The
 pair's second trip synchroniser, its held count, ``count_b`` and the compares of both channels and of
-their difference take the rest. Of the 1206 cells after synthesis, 61 are flip-flops (2990 um2) and most
-of the others form the adders and comparators.
+their difference take the rest: 754 cells after synthesis, 61 of them flip-flops (2990 um2). The compares
+work on each channel's signed shift from its baseline; the first cut, which compared sums of counts,
+baselines and the threshold, took 15271.8 um2 and 1206 cells in the same flow.
 
 In the transfer network, Cp1 sits at the centre of a 6 by 5 array of MIM sites, with S1 and S2 in the site
 beside it and the ten Cp2 units around both. A ring of 18 dummy units, their plates tied to vss, surrounds

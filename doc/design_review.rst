@@ -321,7 +321,9 @@ pair's drift on the model and the datasheet's records, and until then their rows
        devices, one a finger, are the largest single cost of every whole-circuit run.
      - serious
      - Only ``pair_probe`` runs the pair on transistors, and the reference is drawn with fewer, wider
-       fingers (REFERENCE_DEVICES extracted MOS devices).
+       fingers: 63 extracted MOS devices in place of 75, against the plan's 40, because the kit's MOS
+       model is valid only up to 10 um a finger and the boost stack alone then takes 32 fingers. The
+       target stands in ``signoff/pending``.
      - The reference rows (``startup``, ``reference_ratio``, ``release_step``, ``wake``), ``make sim`` on
        one core before and after (README), and the final two-core CI run against machine-speed.
    * - K1
