@@ -22,11 +22,15 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * clocks and controls
-* Ideal sources with a clock tree's 200 ps edges drive the block and the logic, so no kit buffer is
-* evaluated at every step. skew moves the logic's clock against the block's, later when positive.
+* The block's clock leaves through 1.1 kohm, the output resistance of sg13g2_buf_8, the flow's clock root
+* buffer (50% delay slope from 1 to 21 fF, the cell's transistors at ss), into an estimated 10 fF route. The
+* logic's clock meets only the bridge's ideal input, so it needs none. skew moves the logic's clock against
+* the block's, later when positive.
 .param skew=0
 .param skew_delay={skew < 0 ? skew + 250n : skew}
-vclk clk 0 pulse(0 {vdd} 0 200p 200p 124.8n 250n)
+vclk clk_buffer 0 pulse(0 {vdd} 0 200p 200p 124.8n 250n)
+rclk clk_buffer clk 1.1k
+cw_clk clk 0 10f
 vclk_logic clk_logic 0 pulse(0 {vdd} {skew_delay} 200p 200p 124.8n 250n)
 vrst rst_n 0 pwl(0 0 0.5u 0 0.5002u {vdd})
 ven enable 0 pwl(0 0 1.1u 0 1.1002u {vdd})

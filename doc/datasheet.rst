@@ -157,6 +157,10 @@ Figures
 The figures of every row are given in the README, each with its source and the run that made it. The
 four analog blocks are drawn, and every bench simulates their extracted netlists (capacitance only). The
 wiring between blocks carries an estimated 10 fF on each net and 50 fF on the pin route.
+In the whole-circuit benches the control's outputs reach the blocks through 6.4 kohm, the output
+resistance of the sg13g2_buf_1 on each port of the routed control, and the clock through the 1.1 kohm of
+sg13g2_buf_8, the flow's clock root buffer, each into an estimated 10 fF route. Both resistances are
+the cells' 50% delay slopes from 1 to 21 fF, simulated from their transistor netlists at ss.
 Figures of the model come from Icarus, fed by block decks on that same mixed netlist, and the logic's from
 Icarus and from the routed layout.
 
