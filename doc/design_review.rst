@@ -365,8 +365,15 @@ pair's drift on the model and the datasheet's records, and until then their rows
      - The bench clock and the control's outputs reached the phase generator's and the reference's gates
        from ideal sources.
      - minor
-     - K5_FIX
-     - K5_TEST
+     - Every whole-circuit bench drives the block's clock through 1.1 kohm, the output resistance of the
+       clock tree's root buffer (sg13g2_buf_8), and the control's seven outputs to the blocks through
+       6.4 kohm, that of the sg13g2_buf_1 that drives each of the routed control's ports, each into 10 fF
+       of route. Both are the ss figures of a small ngspice run of the kit's cell netlists. No row depends
+       on these edges, so the cells themselves are not simulated.
+     - The single bench at tt, ss and ff before and after (160, 147 and 174 counts both times, narrowest
+       phases within 0.01 ns), the conversion bench at tt (160, 160 and 175, 15.342 counts a pF both
+       times), pair_probe at tt (174 and 160 both times), the wake bench at ss and the open_pin bench at
+       tt, each unchanged (``signoff sim``, 2026-12-25, four extracted blocks).
    * - K6
      - The README's simulation-time section and the harness's option comments read as a run diary.
      - minor

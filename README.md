@@ -208,9 +208,10 @@ samples as in the datasheet's section on mismatch.
 A whole-circuit run's time follows the number of devices that every step evaluates (measured on
 2026-12-23: 92% of a run is loading the devices, each MOS transistor about the same). The phase generator
 now has 58 transistors in place of 98, and the harness simulates no kit buffer in place of 28 transistors
-of them, so the whole circuit has about 130 transistors in place of about 196. The control's outputs meet
-only gate inputs, whose latches take them half a cycle away from any edge that reads them, and the clock
-and trip need no buffer's drive for any row. The false-alarm row converts five times a corner, 15 runs in
+of them, so the whole circuit has about 130 transistors in place of about 196. The control's outputs and the
+block's clock reach the blocks through the output resistance of the kit cells that would drive them
+(6.4 kohm of sg13g2_buf_1 and 1.1 kohm of sg13g2_buf_8, datasheet, Figures), since no row depends on
+their edges, so no kit cell is simulated there. The false-alarm row converts five times a corner, 15 runs in
 place of 24, side by side on the cores that the bench may use.
 
 The whole-circuit decks run trapezoidal with `reltol=1e-4`, `abstol=1e-11`, a damped rule (`xmu=0.45`),
