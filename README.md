@@ -205,6 +205,12 @@ reference as now drawn was run on 2026-12-25 (extracted blocks, one bench at one
 (`signoff sim signoff/allodet.toml wake`, 147 and 147 counts at ss, 160 and 160 at tt), and the yield bench at tt on 30
 samples as in the datasheet's section on mismatch.
 
+`make sim` on one core each, side by side on the same machine at the same time (2026-12-25, 04:34, cores 6
+and 7, with other work on three more cores): 167.5 s with the 75-device reference (commit "Results of the
+final two-core CI run on the single SoC stand-in") and 152.9 s with the 63-device one (commit "Pending:
+the reference's 63 extracted devices against the plan's 40"), both counting 160 with the same narrowest
+phi1 and latch pulses of 118.47 and 119.18 ns. The single deck saves 9%.
+
 A whole-circuit run's time follows the number of devices that every step evaluates (measured on
 2026-12-23: 92% of a run is loading the devices, each MOS transistor about the same). The phase generator
 now has 58 transistors in place of 98, and the harness simulates no kit buffer in place of 28 transistors
