@@ -366,11 +366,13 @@ threshold and one above it, and the open and supply-shorted pins with the thresh
 where a wrapped lower bound would flag them. It then changes ``window`` between conversions of a 9 pF pin.
 A second model drives ``trip_b`` for the pair cases: ``pair`` raised and later dropped while enabled
 (taken only at the next ``enable``), enrolment with both channels tripping in one cycle, either channel
-first, a probe on pin A, on pin B and on both, the same probes after a common drift that leaves only the
-difference to flag them, a common change below the threshold, a difference at the threshold and one
-below it with either sign, either pin and both pins grounded, either pin shorted to the supply, window
-mode on both channels, extreme baselines, ``enable`` dropped with channel A tripped and channel B still
-counting, and ``rst_n`` in pair mode. In single mode a monitor checks that ``clock_on_b`` stays low and
+first, a probe on pin A, on pin B and on both, a probe on both pins that only one channel's own upper
+compare flags, the same single-pin probes after a common drift that leaves only the difference to flag
+them, a common change below the threshold, a difference at the threshold and one below it with either
+sign, either pin and both pins grounded, either channel's overflow with its shift and the difference
+below the threshold, either pin shorted to the supply, a stale ``trip_b`` held through reset, window mode
+on both channels with either lower compare alone, extreme baselines, ``enable`` dropped with channel A
+tripped and channel B still counting, and ``rst_n`` in pair mode. In single mode a monitor checks that ``clock_on_b`` stays low and
 channel B's model idle, and in pair mode that it follows ``clock_on``. The bench also checks the
 interval between ``valid`` pulses, count + 7 cycles, and 518 for an overflow. Monitors check on every edge that
 ``phi1_on`` changes only on falling edges and the other gates only on rising ones, and that each gate

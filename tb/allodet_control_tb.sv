@@ -60,6 +60,7 @@ module allodet_control_tb;
     logic [1:0] pin_fault = PIN_OK;
     logic [1:0] pin_fault_b = PIN_OK;
     logic       stale_trip = 1'b0;
+    logic       stale_trip_b = 1'b0;
 
     // the mode the control should have taken at its last step out of OFF
     logic       taken_pair = 1'b0;
@@ -181,6 +182,12 @@ module allodet_control_tb;
     end
 
     always @(negedge frontend.rst) release frontend.trip;
+
+    always @(posedge frontend_b.rst) begin
+        if (stale_trip_b) force frontend_b.trip = 1'b1;
+    end
+
+    always @(negedge frontend_b.rst) release frontend_b.trip;
 
     // expected count from the charge-sharing recurrence
     // decision j of COUNT sees the pin after j - 1 transfers, because the first phi1 after the
@@ -316,20 +323,23 @@ module allodet_control_tb;
     endtask
 
     task automatic check_phases_idle(input string what);
-        check({frontend.rst, frontend.phi1, frontend.phi2, frontend.latch} === 4'b1000,
-              $sformatf("%s: model rst %b phi1 %b phi2 %b latch %b, expected 1 0 0 0", what,
-                        frontend.rst, frontend.phi1, frontend.phi2, frontend.latch));
-        check(trip === 1'b0 && frontend.vpin == 0.0,
-              $sformatf("%s: model trip %b pin %.3f V, expected 0 and 0", what, trip, frontend.vpin));
+        check_model_idle(what, "model", {frontend.rst, frontend.phi1, frontend.phi2, frontend.latch}, trip,
+                         frontend.vpin);
         check_phases_b_idle(what);
     endtask
 
     task automatic check_phases_b_idle(input string what);
-        check({frontend_b.rst, frontend_b.phi1, frontend_b.phi2, frontend_b.latch} === 4'b1000,
-              $sformatf("%s: channel B's model rst %b phi1 %b phi2 %b latch %b, expected 1 0 0 0", what,
-                        frontend_b.rst, frontend_b.phi1, frontend_b.phi2, frontend_b.latch));
-        check(trip_b === 1'b0 && frontend_b.vpin == 0.0,
-              $sformatf("%s: channel B's model trip %b pin %.3f V, expected 0 and 0", what, trip_b, frontend_b.vpin));
+        check_model_idle(what, "channel B's model", {frontend_b.rst, frontend_b.phi1, frontend_b.phi2, frontend_b.latch},
+                         trip_b, frontend_b.vpin);
+    endtask
+
+    // phases as {rst, phi1, phi2, latch}
+    task automatic check_model_idle(input string what, input string name, input logic [3:0] phases, input logic tripped,
+                                    input real vpin);
+        check(phases === 4'b1000, $sformatf("%s: %s rst %b phi1 %b phi2 %b latch %b, expected 1 0 0 0", what, name,
+                                            phases[3], phases[2], phases[1], phases[0]));
+        check(tripped === 1'b0 && vpin == 0.0,
+              $sformatf("%s: %s trip %b pin %.3f V, expected 0 and 0", what, name, tripped, vpin));
     endtask
 
     // single mode: channel B's clock stopped from reset on and its phases idle
@@ -705,6 +715,23 @@ module allodet_control_tb;
         // a probe on both pins moves both shifts alike and is flagged by the channels' own compares
         convert_pair("probe on both pins", PIN + PROBE, PIN_OK, PIN + PROBE, PIN_OK, c11, c11, 1'b1);
         check_interval("probe on both pins", c11);
+
+        // each channel's own upper compare alone: one shift at the threshold, the other one below it
+        baseline   = 9'(c11 - THRESHOLD);
+        baseline_b = 9'(c11 - THRESHOLD + 1);
+        convert_pair("probe on both pins, channel A's own compare alone", PIN + PROBE, PIN_OK, PIN + PROBE, PIN_OK, c11,
+                     c11, 1'b1);
+        baseline   = 9'(c11 - THRESHOLD + 1);
+        baseline_b = 9'(c11 - THRESHOLD);
+        convert_pair("probe on both pins, channel B's own compare alone", PIN + PROBE, PIN_OK, PIN + PROBE, PIN_OK, c11,
+                     c11, 1'b1);
+        baseline   = 9'(c11 - THRESHOLD + 1);
+        baseline_b = 9'(c11 - THRESHOLD + 1);
+        convert_pair("probe on both pins, both shifts one below the threshold", PIN + PROBE, PIN_OK, PIN + PROBE, PIN_OK,
+                     c11, c11, 1'b0);
+        baseline   = 9'(c10);
+        baseline_b = 9'(c10);
+
         convert_pair("probe on pin A", PIN + PROBE, PIN_OK, PIN, PIN_OK, c11, c10, 1'b1);
         convert_pair("probe on pin B", PIN, PIN_OK, PIN + PROBE, PIN_OK, c10, c11, 1'b1);
 
@@ -748,8 +775,35 @@ module allodet_control_tb;
         convert_pair("pin B shorted to vdd", PIN, PIN_OK, PIN, PIN_TO_VDD, c10, 1, 1'b1);
         convert_pair("pins released", PIN, PIN_OK, PIN, PIN_OK, c10, c10, 1'b0);
 
+        // either channel's overflow alone, its shift and the difference below the threshold
+        baseline   = 9'(c10 - THRESHOLD + 1);
+        baseline_b = 9'(COUNT_MAX - THRESHOLD + 1);
+        convert_pair("pin B grounded, overflow alone", PIN, PIN_OK, PIN, PIN_TO_VSS, c10, COUNT_MAX, 1'b1);
+        baseline   = 9'(COUNT_MAX - THRESHOLD + 1);
+        baseline_b = 9'(c10 - THRESHOLD + 1);
+        convert_pair("pin A grounded, overflow alone", PIN, PIN_TO_VSS, PIN, PIN_OK, COUNT_MAX, c10, 1'b1);
+        baseline   = 9'(c10);
+        baseline_b = 9'(c10);
+
+        // a stale trip on channel B through reset
+        stale_trip_b = 1'b1;
+        convert_pair("trip_b held through reset", PIN, PIN_OK, PIN, PIN_OK, c10, c10, 1'b0);
+        convert_pair("trip_b held through reset, again", PIN, PIN_OK, PIN, PIN_OK, c10, c10, 1'b0);
+        stale_trip_b = 1'b0;
+        convert_pair("trip_b released", PIN, PIN_OK, PIN, PIN_OK, c10, c10, 1'b0);
+
         // window mode on both channels
         window = 1'b1;
+        baseline   = 9'(c9 + THRESHOLD);
+        baseline_b = 9'(c9 + THRESHOLD - 1);
+        convert_pair("loss on both pins, channel A's lower compare alone", PIN - PROBE, PIN_OK, PIN - PROBE, PIN_OK, c9,
+                     c9, 1'b1);
+        baseline   = 9'(c9 + THRESHOLD - 1);
+        baseline_b = 9'(c9 + THRESHOLD);
+        convert_pair("loss on both pins, channel B's lower compare alone", PIN - PROBE, PIN_OK, PIN - PROBE, PIN_OK, c9,
+                     c9, 1'b1);
+        baseline   = 9'(c10);
+        baseline_b = 9'(c10);
         convert_pair("loss of 1 pF on both pins, window high", PIN - PROBE, PIN_OK, PIN - PROBE, PIN_OK, c9, c9, 1'b1);
         window = 1'b0;
         convert_pair("loss of 1 pF on both pins, window low", PIN - PROBE, PIN_OK, PIN - PROBE, PIN_OK, c9, c9, 1'b0);
