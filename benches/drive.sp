@@ -49,12 +49,24 @@ cdecision decision 0 1n
 * Their stop_time counts 52 cycles before the first conversion: WAKE's 48 and RESET's 4.
 .control
 save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.xchannel.phi1 xanalog.xchannel.latch xanalog.xchannel.rst xanalog.vref trip decision
-stop when time > 1.2u
+
+* An aborted analysis ('timestep too small') returns here like a stop, and a resume after it restarts the
+* run, which d_cosim cannot follow, so ngspice would sleep until the bench's time limit. Each run therefore
+* checks that it reached its stop point or the end of the .tran, and quits with an error otherwise.
+let now = 0
+let target = 1.2u
+stop when time > $&target
 run
+let now = time[length(time) - 1]
+if now <= target
+  echo "error: drive: the transient analysis aborted at $&now s, before its stop at $&target s"
+  quit 1
+end
+
+* rst_req edges of each conversion
 let edges = 0
 let rising = 1
 while edges < 2 * conversions + 1
-  let now = time[length(time) - 1]
   if now > stop_time - 1e-9
     break
   end
@@ -65,15 +77,31 @@ while edges < 2 * conversions + 1
     stop when v(rst_req) < 0.6
   end
   resume
+  let now = time[length(time) - 1]
+  let level = rst_req[length(time) - 1]
+  if now < stop_time - 1e-9
+    if (level - 0.6) * (2 * rising - 1) <= 0
+      echo "error: drive: the transient analysis aborted at $&now s, before rst_req's edge $&edges"
+      quit 1
+    end
+  end
   let rising = 1 - rising
   let edges = edges + 1
 end
-let now = time[length(time) - 1]
+
+* the last valid pulse
 if now < stop_time - 1e-9
   delete all
-  let last = now + 0.4u
-  stop when time > $&last
+  let target = now + 0.4u
+  stop when time > $&target
   resume
+  let now = time[length(time) - 1]
+  if now <= target
+    if now < stop_time - 1e-9
+      echo "error: drive: the transient analysis aborted at $&now s, before its stop at $&target s"
+      quit 1
+    end
+  end
 end
 delete all
 .endc
