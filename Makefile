@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/allodet.toml
 
-.PHONY: all deps rtl layout sim test reltol pin20 skew idle wake-mismatch crossings sweep supply-offsets energy clean
+.PHONY: all deps rtl layout sim test reltol abort pins skew idle wake-mismatch crossings sweep supply-offsets energy clean
 
 all: rtl
 
@@ -49,11 +49,29 @@ reltol: deps rtl
 	$(MAKE) -C build/reltol rtl layout
 	cd build/reltol && signoff sim $(CONFIG) conversion --corner tt
 
-# records outside ci: the whole circuit at 20 pF at each corner, the wake bench at ss on three
-# fixed mismatch seeds, and the transfer bench at the crossings of the supply, temperature and
-# passive ranges
-pin20: deps rtl layout
-	signoff sim $(CONFIG) single --at cpin=20p -j 3
+# the single bench at tt in a copy of the project under build/, with an analysis forced to abort
+# mid-conversion (tests/faults/drive_abort.patch); it must end on the drive deck's error line, not hang
+ABORT_SECONDS := 120
+abort: deps rtl
+	rm -rf build/abort && mkdir -p build/abort
+	git ls-files | tar -cf - -T - | tar -xf - -C build/abort
+	patch -d build/abort -p1 --quiet < tests/faults/drive_abort.patch
+	$(MAKE) -C build/abort rtl layout
+	cd build/abort && start=$$(date +%s); \
+	timeout $(ABORT_SECONDS) signoff sim $(CONFIG) single --corner tt -j 1 --out $(CURDIR)/build/abort/run; \
+	status=$$?; echo "wall time $$(( $$(date +%s) - start )) s, exit status $$status"; \
+	test $$status -ne 124 || { echo "abort: no end within $(ABORT_SECONDS) s"; exit 1; }; \
+	test $$status -ne 0 || { echo "abort: the run passed"; exit 1; }
+	log=build/abort/run/spec/single/tt/run.log; \
+	grep -v -e '^ngspice-[0-9]* done$$' -e '^\s*$$' $$log | tail -1 | grep '^error: drive: the transient analysis aborted at' \
+	|| { echo "abort: $$log does not end on the deck's error line"; exit 1; }
+
+# records outside ci: the whole circuit at 5, 15 and 20 pF at each corner through the deck's own run
+# control, the wake bench at ss on three fixed mismatch seeds, and the transfer bench at the crossings
+# of the supply, temperature and passive ranges
+PIN_JOBS ?= 3
+pins: deps rtl layout
+	signoff sim $(CONFIG) single --at cpin=5p,15p,20p -j $(PIN_JOBS)
 
 # the logic's clock a quarter cycle early and late against the phase generator's, at tt
 skew: deps rtl layout

@@ -1,16 +1,9 @@
 * whole-circuit drive and run control
 * the including deck names its analog instance xanalog and its pin node pad, and sets stop_time and conversions
 
-* Trapezoidal runs 1.6 times as fast as gear, and xmu=0.45 damps it. With reltol 2e-4 one of the CI run's
-* false-alarm conversions (ss, 1.08 V, 70 C) and seed 2 of the wake bench at ss stopped with 'timestep too
-* small', and with 1e-4 both converted, to the same count of 147, as did eight more conversions at ss with
-* the pin stepped by 3 fF; gear stopped two of eight such runs (doc/failures.rst). 1e-4 takes about 13%
-* longer. A step cap above the 5 ns of the decks' .tran step stopped runs at ss in the pad's upper ESD
-* diode, so there is none. With all four blocks drawn, wake seeds 1 and 2 at ss (WAKE of 48 cycles) and seed 3
-* (WAKE of 64) stopped with 'timestep too small'; abstol 1e-11 (10 pA, against the default 1 pA) converted
-* each of them, as chgtol 1e-15 and reltol 5e-5 also did, and is the only one of the three that does not
-* slow the run: the tt conversion of make sim gave the same count and phase widths in 207 s against 216 s,
-* where chgtol took 322 s and reltol 251 s (scratch copies, one core each, doc/failures.rst).
+* The trapezoidal rule runs 1.6 times as fast as gear, and xmu=0.45 damps it.
+* reltol 1e-4 and abstol 1e-11 (10 pA) let every false-alarm and wake run at ss convert, and abstol costs no time.
+* There is no step cap, as a cap above the decks' 5 ns step stopped runs at ss (doc/failures.rst).
 .option method=trap reltol=1e-4 xmu=0.45 abstol=1e-11
 
 * At ss, 0 C and reltol 1e-4 the operating point fails on the pad's ESD diodes, whose reverse current is
@@ -81,7 +74,8 @@ while edges < 2 * conversions + 1
   let level = rst_req[length(time) - 1]
   if now < stop_time - 1e-9
     if (level - 0.6) * (2 * rising - 1) <= 0
-      echo "error: drive: the transient analysis aborted at $&now s, before rst_req's edge $&edges"
+      let edge = edges + 1
+      echo "error: drive: the transient analysis aborted at $&now s, before edge $&edge of rst_req"
       quit 1
     end
   end

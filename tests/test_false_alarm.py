@@ -17,7 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 COUNTS = {"1v20_27c": 160, "1v08_0c": 158, "1v08_70c": 161, "1v32_0c": 163, "1v32_70c": 159}
 
 # A stand-in for ngspice: it reads the supply from the deck and writes a table with one conversion of the
-# run's count from $STUB_COUNTS, or none for $EMPTY_RUN, and it fails $FAIL_RUN with an error line.
+# run's count from $STUB_COUNTS, or none for $EMPTY_RUN, and it fails $FAIL_RUN with an error line. For
+# $ABORT_RUN it writes the table and then ends as the drive deck does after an aborted analysis, with its
+# error line and exit status 1, so a table on disk cannot pass for a finished run.
 STUB = r"""
 import json, os, re, sys
 from pathlib import Path
@@ -46,6 +48,10 @@ for index, time in enumerate(times):
     rows.append(" ".join(f"{value:.9g}" for value in [time * 1e-6, *(values[column] for column in columns)]))
 table = re.search(r"(?m)^wrdata (\S+)", deck)[1]
 Path(table).write_text(" ".join(["time", *columns]) + "\n" + "\n".join(rows) + "\n")
+if name == os.environ.get("ABORT_RUN"):
+    print("doAnalyses: TRAN:  Timestep too small; time = 6.363e-05, timestep = 1.25e-21: trouble with node \"pad\"")
+    print("error: drive: the transient analysis aborted at 6.363E-05 s, before rst_req's edge 0")
+    sys.exit(1)
 """
 
 
@@ -180,7 +186,7 @@ def test_bench_prints_every_count_and_the_shift(tmp_path):
                          (folder / name / f"{name}.sp").read_text())
 
 
-@pytest.mark.parametrize("variable", ["FAIL_RUN", "EMPTY_RUN"])
+@pytest.mark.parametrize("variable", ["FAIL_RUN", "EMPTY_RUN", "ABORT_RUN"])
 def test_bench_fails_without_a_figure(tmp_path, variable):
     done, _ = stub_bench(tmp_path, **{variable: "1v08_70c"})
     assert done.returncode != 0

@@ -1,7 +1,7 @@
 """Draws doc/figures/model_sweep.png: the model's count from 5 to 20 pF at each corner (make sweep), with the
-transistor counts of the conversion bench (10 and 11 pF) and of make pin20 (20 pF).
+transistor counts of the conversion bench (10 and 11 pF) and of make pins (5, 15 and 20 pF).
 
-Usage, from the project root: PYTHONPATH=. python3 doc/figures/plot_sweep.py SWEEP_RUNS CONVERSION_RUNS PIN20_RUNS
+Usage, from the project root: PYTHONPATH=. python3 doc/figures/plot_sweep.py SWEEP_RUNS CONVERSION_RUNS PINS_RUNS
 where each argument is the spec folder of a signoff run, for example build/signoff/records.sim.sweep/spec/sweep.
 """
 
@@ -28,14 +28,14 @@ def printed(folder, corner, names):
     raise FileNotFoundError(f"no log of a run at {corner} in {folder}")
 
 
-def main(sweep, conversion, pin20):
+def main(sweep, conversion, pins):
     figure, axes = plot.subplots(figsize=(6, 3.8), dpi=100)
     for corner, colour in CORNERS.items():
         model = printed(sweep, corner, [f"count_{pin}pf" for pin in PINS_PF])
         axes.plot(list(PINS_PF), [model[f"count_{pin}pf"] for pin in PINS_PF], color=colour, label=f"model, {corner}")
         measured = printed(conversion, corner, ["count_10pf", "count_11pf"])
-        wide = printed(pin20, f"{corner}_cpin_20p", ["count"])
-        axes.plot([10, 11, 20], [measured["count_10pf"], measured["count_11pf"], wide["count"]], "o",
+        wide = {pin: printed(pins, f"{corner}_cpin_{pin}p", ["count"])["count"] for pin in (5, 15, 20)}
+        axes.plot([5, 10, 11, 15, 20], [wide[5], measured["count_10pf"], measured["count_11pf"], wide[15], wide[20]], "o",
                   color=colour, markerfacecolor="none", label=f"transistors, {corner}")
     axes.set_xlabel("pin capacitance (pF)")
     axes.set_ylabel("count")
