@@ -35,6 +35,11 @@ bdecision decision 0 v = (v(xanalog.xchannel.xcomparator.out_p) - v(xanalog.xcha
 + * 0.5 * (1 + tanh((v(pad) - 0.9 * v(xanalog.vref)) / 10m))
 cdecision decision 0 1n
 
+* Breakpoints 3 to 7 ns after each falling clock edge hold the step down while the phase generator's delay
+* nodes slew. Steps grown to 4.4 ns there gave a non-finite Newton iterate at ss, from which no smaller
+* step recovered (doc/failures.rst).
+vguard guard 0 pulse(0 1 128.2n 1n 1n 2n 250n)
+
 * Each deck sets stop_time, the end of its .tran, and conversions. The run stops 0.4 us after the rise of
 * rst_req that ends the last conversion, so its valid pulse is complete, rather than at the .tran's margin
 * of 10 % over the expected count; a run whose conversions never end stops at stop_time. The decks write

@@ -368,3 +368,29 @@ and 2 stopped with 'timestep too small' at 42.38 and 78.13 us. Copies of both st
 against 216 s, where ``chgtol=1e-15`` took 322 s and ``reltol=5e-5`` 251 s (scratch copies, one core
 each). With it ``make wake-mismatch`` converted all four runs (147, 147, 147 and 144, each equal to the
 next conversion's count, wake 13.90 us).
+
+Aborted conversions that hung the whole-circuit decks
+-----------------------------------------------------
+
+On the commit before the pair variant (8063554), the single-conversion deck at ss with a 15 pF pin stopped
+with 'timestep too small' at 63.6312 us, naming the pad's upper ESD diode, in four runs of that netlist.
+The deck's loop then resumed the aborted run, which the co-simulated logic cannot follow, and ngspice slept
+until the bench's time limit. The last accepted point came 6.3 ns after a falling clock edge, with the pad
+and the far side of its route settled to within 0.04 uV and the step grown to 2.2 ns. The next step of
+4.4 ns failed, and every retry down to 6e-21 s failed too. With ``set ngdebug`` each retry reported the
+node ``decision`` as NaN, the first node after the supplies and clocks that the convergence test reads, and
+the run had no NaN before that point. A retry that starts from a non-finite iterate cannot converge at any
+step, so the diode is only the first device to flag the poisoned solution. Which device gave the first
+non-finite value was not isolated.
+
+On that netlist ``xmu=0.3`` converted the run to 215 counts in 222 s on one core and gear in 281 s, while
+``itl4=50`` stopped it at the same time. On the current netlist ``xmu=0.3`` stopped the 10 pF run at ss
+at 43.13 us the same way, 6.8 ns after a falling clock edge with NaN at ``decision``, while the phase
+generator's delay nodes (``late_high_b``, ``late_low``) were slewing, and the first ``make pins`` with the
+harness unchanged stopped the 20 pF run at ss at 74.88 us, 6.2 ns after a falling clock edge. Every stop
+came at that point of the cycle, on a step of over 4 ns. Fix: a pulse source in the drive deck puts
+breakpoints 3 to 7 ns after each falling clock edge, so the step restarts small through the delay nodes'
+slew. With it the 15 pF netlist of 8063554 and the current 20 pF run at ss converted (215 and 284 counts).
+The drive deck also checks after each run and resume that its stop point or the end of the .tran was
+reached, and otherwise prints an error with the time reached and quits with exit status 1, so an aborted
+conversion fails within a minute (``make abort``).

@@ -134,12 +134,13 @@ under `$PDK_ROOT`. Python packages (numpy, pytest) are installed by the Makefile
 make layout        # the four analog cells in build/layout
 make sim           # one conversion at typical: prints its count and TAMPER
 make test          # what CI runs: the measurement tests, signoff run on signoff/core.toml and signoff/allodet.toml
-make pin20         # the whole circuit with a 20 pF pin at each corner
+make pins          # the whole circuit with 5, 15 and 20 pF pins at each corner
 make skew          # the whole circuit at tt with the logic's clock a quarter cycle early and late
 make idle          # the phase generator from a bad power-up state and after enable drops, each corner
 make wake-mismatch # the wake bench at ss on three fixed mismatch seeds
 make crossings     # the transfer bench at the crossings of the supply, temperature and passive ranges
 make reltol        # the conversion bench at tt with reltol tightened tenfold, in a copy under build/
+make abort         # the single bench at tt with an analysis forced to abort, in a copy under build/; it must end on the deck's error
 make sweep         # the model from 5 to 20 pF at each corner, fed by that corner's block decks
 make supply-offsets # the 30 yield samples, then the model over supply on their three-sigma die
 make energy        # one 10 pF conversion at tt with its energy split by analog block
