@@ -1,16 +1,9 @@
 * whole-circuit drive and run control
 * the including deck names its analog instance xanalog and its pin node pad, and sets stop_time and conversions
 
-* Trapezoidal runs 1.6 times as fast as gear, and xmu=0.45 damps it. With reltol 2e-4 one of the CI run's
-* false-alarm conversions (ss, 1.08 V, 70 C) and seed 2 of the wake bench at ss stopped with 'timestep too
-* small', and with 1e-4 both converted, to the same count of 147, as did eight more conversions at ss with
-* the pin stepped by 3 fF; gear stopped two of eight such runs (doc/failures.rst). 1e-4 takes about 13%
-* longer. A step cap above the 5 ns of the decks' .tran step stopped runs at ss in the pad's upper ESD
-* diode, so there is none. With all four blocks drawn, wake seeds 1 and 2 at ss (WAKE of 48 cycles) and seed 3
-* (WAKE of 64) stopped with 'timestep too small'; abstol 1e-11 (10 pA, against the default 1 pA) converted
-* each of them, as chgtol 1e-15 and reltol 5e-5 also did, and is the only one of the three that does not
-* slow the run: the tt conversion of make sim gave the same count and phase widths in 207 s against 216 s,
-* where chgtol took 322 s and reltol 251 s (scratch copies, one core each, doc/failures.rst).
+* The trapezoidal rule runs 1.6 times as fast as gear, and xmu=0.45 damps it.
+* reltol 1e-4 and abstol 1e-11 (10 pA) let every false-alarm and wake run at ss convert, and abstol costs no time.
+* There is no step cap, as a cap above the decks' 5 ns step stopped runs at ss (doc/failures.rst).
 .option method=trap reltol=1e-4 xmu=0.45 abstol=1e-11
 
 * At ss, 0 C and reltol 1e-4 the operating point fails on the pad's ESD diodes, whose reverse current is
@@ -46,6 +39,11 @@ bdecision decision 0 v = (v(xanalog.xchannel.xcomparator.out_p) - v(xanalog.xcha
 + * 0.5 * (1 + tanh((v(pad) - 0.9 * v(xanalog.vref)) / 10m))
 cdecision decision 0 1n
 
+* Breakpoints 3 to 7 ns after each falling clock edge hold the step down while the phase generator's delay
+* nodes slew. Steps grown to 4.4 ns there gave a non-finite Newton iterate at ss, from which no smaller
+* step recovered (doc/failures.rst).
+vguard guard 0 pulse(0 1 128.2n 1n 1n 2n 250n)
+
 * Each deck sets stop_time, the end of its .tran, and conversions. The run stops 0.4 us after the rise of
 * rst_req that ends the last conversion, so its valid pulse is complete, rather than at the .tran's margin
 * of 10 % over the expected count; a run whose conversions never end stops at stop_time. The decks write
@@ -53,12 +51,24 @@ cdecision decision 0 1n
 * Their stop_time counts 52 cycles before the first conversion: WAKE's 48 and RESET's 4.
 .control
 save enable rst_req valid tamper count0 count1 count2 count3 count4 count5 count6 count7 count8 pad vdda#branch xanalog.xchannel.phi1 xanalog.xchannel.latch xanalog.xchannel.rst xanalog.vref trip decision
-stop when time > 1.2u
+
+* An aborted analysis ('timestep too small') returns here like a stop, and a resume after it restarts the
+* run, which d_cosim cannot follow, so ngspice would sleep until the bench's time limit. Each run therefore
+* checks that it reached its stop point or the end of the .tran, and quits with an error otherwise.
+let now = 0
+let target = 1.2u
+stop when time > $&target
 run
+let now = time[length(time) - 1]
+if now <= target
+  echo "error: drive: the transient analysis aborted at $&now s, before its stop at $&target s"
+  quit 1
+end
+
+* rst_req edges of each conversion
 let edges = 0
 let rising = 1
 while edges < 2 * conversions + 1
-  let now = time[length(time) - 1]
   if now > stop_time - 1e-9
     break
   end
@@ -69,15 +79,32 @@ while edges < 2 * conversions + 1
     stop when v(rst_req) < 0.6
   end
   resume
+  let now = time[length(time) - 1]
+  let level = rst_req[length(time) - 1]
+  if now < stop_time - 1e-9
+    if (level - 0.6) * (2 * rising - 1) <= 0
+      let edge = edges + 1
+      echo "error: drive: the transient analysis aborted at $&now s, before edge $&edge of rst_req"
+      quit 1
+    end
+  end
   let rising = 1 - rising
   let edges = edges + 1
 end
-let now = time[length(time) - 1]
+
+* the last valid pulse
 if now < stop_time - 1e-9
   delete all
-  let last = now + 0.4u
-  stop when time > $&last
+  let target = now + 0.4u
+  stop when time > $&target
   resume
+  let now = time[length(time) - 1]
+  if now <= target
+    if now < stop_time - 1e-9
+      echo "error: drive: the transient analysis aborted at $&now s, before its stop at $&target s"
+      quit 1
+    end
+  end
 end
 delete all
 .endc
