@@ -385,5 +385,15 @@ pair's drift on the model and the datasheet's records, and until then their rows
        the pad's upper ESD diode inside the deck's stop-and-resume loop, and the deck then resumed, the
        co-simulated logic could not rerun, and ngspice slept until the bench's time limit.
      - serious
-     - K7_FIX
-     - K7_TEST
+     - The drive deck checks after each run and resume that its stop point or the end of the .tran was
+       reached, and otherwise prints an error with the time reached and quits with exit status 1. The
+       abort was traced to a step grown to over 4 ns about 6 ns after a falling clock edge, while the phase
+       generator's delay nodes slew, from which Newton returned a non-finite iterate that no smaller step
+       recovered (failure notes, "Aborted conversions that hung the whole-circuit decks"). A pulse source
+       in the drive deck puts breakpoints 3 to 7 ns after each falling clock edge, so the step restarts
+       small there.
+     - ``make pins`` (5, 15 and 20 pF at tt, ss and ff through the single bench, each beside the model's
+       count, datasheet "Large pin capacitance"), ``make abort`` (the single bench at tt with an analysis
+       forced to abort by ``tests/faults/drive_abort.patch``, which must end on the deck's error line
+       within its time limit), and ``tests/test_post.py`` and ``tests/test_false_alarm.py``, which give an
+       error and no figure for an aborted deck.
