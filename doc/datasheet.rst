@@ -275,8 +275,8 @@ slope between neighbouring points:
      - 335
      - 16 to 16.5
 
-The whole circuit on transistors gave 308, 284 and 337 counts at 20 pF (``make pin20``), against the
-model's 310, 286 and 335. The plot is drawn by ``doc/figures/plot_sweep.py`` from the sweep, the
+The whole circuit on transistors gave 308, 284 and 337 counts at 20 pF (``make pin20``, since replaced by
+``make pins``), against the model's 310, 286 and 335. The plot is drawn by ``doc/figures/plot_sweep.py`` from the sweep, the
 conversion bench's counts at 10 and 11 pF of a CI run before the final one (it gave 174 and 191 at ff,
 as did the final run), and ``make pin20`` with the 10 ns step cap, which gave the same 20 pF counts as the final harness.
 
@@ -623,11 +623,68 @@ blocks"). The same seeds with the phase generator and the reference as schematic
 Large pin capacitance
 ---------------------
 
-``make pin20`` runs the single-conversion deck with a 20 pF pin at each corner. On 2026-12-23, with the
-extracted core, the earlier phase generator and that day's harness (damped trapezoidal rule with ``xmu=0.45``, ``reltol=2e-4``,
-``xtrtol=7``, no step cap, the decision probe), it converted at every corner, to 308 counts at tt, 284 at
-ss and 337 at ff, against 310, 286 and 335 from the model. An earlier run with a 10 ns step cap gave the
-same three counts; that cap was dropped because it stopped CI runs at 10 pF (see the failure notes).
+``make pins`` runs the single-conversion deck with 5, 15 and 20 pF pins at each corner through the deck's
+own stop-and-resume control. The table gives its counts with the four extracted blocks beside the model's
+count for the same pin and corner, from the sweep bench of ``benches/records.toml`` (``make sweep``) run
+the same day. Each pair agrees within 2 counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Corner
+     - Transistors
+     - Model
+     - Run
+   * - 5 pF
+     - tt
+     - 85
+     - 85
+     - 2026-12-25
+   * - 5 pF
+     - ss
+     - 79
+     - 78
+     - 2026-12-25
+   * - 5 pF
+     - ff
+     - 92
+     - 92
+     - 2026-12-25
+   * - 15 pF
+     - tt
+     - 234
+     - 235
+     - 2026-12-25
+   * - 15 pF
+     - ss
+     - 215
+     - 216
+     - 2026-12-25
+   * - 15 pF
+     - ff
+     - 255
+     - 254
+     - 2026-12-25
+   * - 20 pF
+     - tt
+     - 309
+     - 310
+     - 2026-12-25
+   * - 20 pF
+     - ss
+     - 284
+     - 285
+     - 2026-12-25
+   * - 20 pF
+     - ff
+     - 337
+     - 335
+     - 2026-12-25
+
+The first run of that day, before the drive deck put breakpoints after each falling clock edge, stopped
+the 20 pF conversion at ss with 'timestep too small' at 74.88 us and gave the other eight counts
+unchanged (failure notes, "Aborted conversions that hung the whole-circuit decks").
 
 Schematic values
 ----------------
