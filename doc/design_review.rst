@@ -151,7 +151,8 @@ pair's drift on the model and the datasheet's records, and until then their rows
      - The whole-circuit decks run with ``xtrtol=7``, a damped trapezoidal rule (``xmu=0.45``) and no step
        cap above their 5 ns .tran step; every run that stopped in the diode had such a cap. The cause was
        not isolated (removing the diode's series resistance in a scratch copy did not cure it).
-     - ``make pin20``, the whole circuit at 20 pF at each corner, recorded in the datasheet.
+     - ``make pins`` (formerly ``make pin20``), the whole circuit at 5, 15 and 20 pF at each corner, recorded in
+       the datasheet. The step collapse itself was traced later (K7).
    * - V2
      - In the core configuration every listed cell of a bench needs a layout, and the comparator and
        transfer benches hold the reference and the phase generator, which stay schematic.
