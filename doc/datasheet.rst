@@ -723,7 +723,8 @@ Large pin capacitance
 ``make pins`` runs the single-conversion deck with 5, 15 and 20 pF pins at each corner through the deck's
 own stop-and-resume control. The table gives its counts with the four extracted blocks beside the model's
 count for the same pin and corner, from the sweep bench of ``benches/records.toml`` (``make sweep``) run
-the same day. Each pair agrees within 2 counts.
+the same day. The pins run was made on the commit "Drive deck: breakpoints 3 to 7 ns after each falling
+clock edge" on 2026-12-25. Each pair agrees within 2 counts.
 
 .. list-table::
    :header-rows: 1
@@ -782,6 +783,11 @@ the same day. Each pair agrees within 2 counts.
 The first run of that day, before the drive deck put breakpoints after each falling clock edge, stopped
 the 20 pF conversion at ss with 'timestep too small' at 74.88 us and gave the other eight counts
 unchanged (failure notes, "Aborted conversions that hung the whole-circuit decks").
+
+When an analysis aborts, the drive deck prints an error with the time reached and quits, so the bench
+fails at once. ``make abort`` plants an analysis that cannot converge from 20 us (``tests/faults/
+drive_abort.patch``) in a copy of the project and runs the single bench at tt there. On 2026-12-25 the run
+aborted at 20.25 us and ended on the deck's error line 34 s after it started.
 
 Schematic values
 ----------------
