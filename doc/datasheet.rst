@@ -785,9 +785,9 @@ the 20 pF conversion at ss with 'timestep too small' at 74.88 us and gave the ot
 unchanged (failure notes, "Aborted conversions that hung the whole-circuit decks").
 
 When an analysis aborts, the drive deck prints an error with the time reached and quits, so the bench
-fails at once. ``make abort`` plants an analysis that cannot converge from 20 us (``tests/faults/
-drive_abort.patch``) in a copy of the project and runs the single bench at tt there. On 2026-12-25 the run
-aborted at 20.25 us and ended on the deck's error line 34 s after it started.
+fails at once. ``make abort`` plants an analysis that cannot converge from 20 us
+(``tests/faults/drive_abort.patch``) in a copy of the project and runs the single bench at tt there. On
+2026-12-25 the run aborted at 20.25 us and ended on the deck's error line 34 s after it started.
 
 Schematic values
 ----------------
