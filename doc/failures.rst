@@ -383,6 +383,19 @@ wake bench at ss on that layout stopped with 'timestep too small' at 27.9 us, wh
 further. Fix: no finger is wider than 10 um (three 9.33 um fingers for each main-stack device, eight 10 um
 fingers for each boost device), which gives 63 devices.
 
+A third attempt (2026-12-25) kept the W/L of each stack with no finger over 10 um: each main-stack device
+20 um / 0.71 um in two fingers, each boost device 40 um / 0.25 um in four fingers, and the boost top
+switch 20 um in two fingers. The dummies had to go, because with them the cell would have had 42 devices.
+The extracted netlist held 40 MOS devices, and DRC and LVS passed. On that layout
+``signoff sim signoff/core.toml reference --corner ss`` gave a settling time of 21.7 us against at most
+20, with a release step of -2.62 mV, where the 63-device layout gave 9.08 us and -0.21 mV in a run of the
+same bench. Plain ngspice runs of both extracted decks, stopped at 13 us, show the cause. The smaller
+boost stack still charged vref at the release (515.6, 533.3 and 537.4 mV at 6, 10 and 12.9 us, against
+531.4, 538.9 and 539.8 mV with the 63-device layout, 540 mV final), so at ss and 0 C the 0.25 um boost
+devices carry less current than their W/L suggests. The main stack then took 9.7 us after the release to
+bring vref within 1 mV. The tt and ff corners and the yield and wake benches were not run, and the cell
+stays at 63 devices.
+
 Offset search stalled on a yield sample
 ---------------------------------------
 
