@@ -323,8 +323,9 @@ pair's drift on the model and the datasheet's records, and until then their rows
      - serious
      - Only ``pair_probe`` runs the pair on transistors, and the reference is drawn with fewer, wider
        fingers: 63 extracted MOS devices in place of 75, against the plan's 40, because the kit's MOS
-       model is valid only up to 10 um a finger and the boost stack alone then takes 32 fingers. The
-       target stands in ``signoff/pending``.
+       model is valid only up to 10 um a finger and the boost stack alone then takes 32 fingers. A third
+       attempt at 40 devices, with the stacks resized at the same W/L, missed startup at ss (21.74 us), so
+       the target stands in ``signoff/pending`` after three recorded attempts.
      - The reference rows (``startup``, ``reference_ratio``, ``release_step``, ``wake``), ``make sim`` on
        one core before and after (README), and the final two-core CI run against machine-speed.
    * - K1
