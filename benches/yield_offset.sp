@@ -3,8 +3,9 @@ Allodet comparator offset: binary search of the pin level against the settled re
 .include pin.sp
 
 * The current tolerance is the harness's 10 pA: one mismatch sample stalled in the pad's ESD diode at
-* the default.
-.option abstol=1e-11
+* the default. With it the operating point at ss and 0 C fails on that diode, whose reverse current is far
+* below a picoampere, and the harness's one picoampere per volt on every node cures it.
+.option abstol=1e-11 rshunt=1e12
 
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
