@@ -431,3 +431,15 @@ slew. With it the 15 pF netlist of 8063554 and the current 20 pF run at ss conve
 The drive deck also checks after each run and resume that its stop point or the end of the .tran was
 reached, and otherwise prints an error with the time reached and quits with exit status 1, so an aborted
 conversion fails within a minute (``make abort``).
+
+Offset deck operating point at ss with the harness's tolerance
+--------------------------------------------------------------
+
+With ``abstol=1e-11`` in the offset deck, which the yield sample of the previous note needed, the model
+bench's offset search at ss (0 C, 1.08 V, no mismatch) failed at its operating point on the pad's upper ESD
+diode, and every stepping method and the transient start failed after it, so the CI run of 2026-12-25 on
+the commit "Design review K7: the deck's abort check" ended with row ``model_agreement`` unmeasured at ss.
+The whole-circuit harness had met the same failure earlier and cured it with one picoampere per volt on
+every node. Fix: the offset deck takes ``rshunt=1e12`` beside ``abstol``. The model bench at ss then gave
+an offset of 0.37 mV and 148 counts from the model against 147 on transistors, and the yield bench at tt on
+30 samples gave the same figures as before the change (``signoff sim``, 2026-12-25).
