@@ -172,7 +172,8 @@ Timing
 The trip after transfer j is seen on the edge j + 3 of COUNT, through the gate register and the two
 stages of the trip synchroniser. In pair mode the channel that trips later sets both intervals. The
 logic bench checks the interval between ``valid`` pulses for back-to-back counts and for the overflow of
-either channel. VALID_TO_VALID_RUN
+either channel. On transistors the conversion bench, with its four extracted blocks, measured 167, 154
+and 181 cycles from one ``valid`` to the next for counts of 160, 147 and 174 at tt, ss and ff (the final CI run of 2026-12-25 on the commit "Offset deck: rshunt beside abstol, as in the harness").
 
 ``count``, ``count_b``, ``valid`` and ``tamper`` change on the rising edge of clk. ``baseline``,
 ``baseline_b``, ``threshold`` and ``window`` are read on the edge that ends COUNT and must be held static by
@@ -214,7 +215,46 @@ pin A at 11 pF, pin B at 10 pF, 0.5 pF between the pins (``benches/pair_harness.
 baselines stored at 160, and judges count - count_b from 10 to 25 with ``tamper`` high. Its upper bound
 fails a channel B that trips at once or never.
 
-PAIR_TABLE
+The table gives ``pair_probe`` at each corner, with the four extracted blocks in each channel
+(the final CI run of 2026-12-25 on the commit "Offset deck: rshunt beside abstol, as in the harness"). The energy is that of the pair conversion from the analog supply, against a budget of 300 pJ at
+tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - count, pin A at 11 pF
+     - count_b, pin B at 10 pF
+     - count - count_b
+     - ``tamper``
+     - Energy
+   * - tt
+     - 174
+     - 160
+     - 14
+     - high
+     - 286.7 pJ
+   * - ss
+     - 161
+     - 148
+     - 13
+     - high
+     - 176.2 pJ
+   * - ff
+     - 190
+     - 174
+     - 16
+     - high
+     - 924.6 pJ
+
+Pin A counts one less than a lone 11 pF pin at tt and ff (174 against 175, 190 against 191), and channel
+B one more than a lone 10 pF pin at ss (148 against 147), because the 0.5 pF between the pins carries
+charge from pin B, which rises faster, to pin A. At ff
+the reference stack's subthreshold current sets the energy, as in the single variant. A corner run
+carries no mismatch, so the two channels are identical and the difference cannot drift here. The drift of
+the difference over supply and temperature on a mismatched die is judged on the model and is not built
+yet (``signoff/pending``). With channel B's vref net misnamed in the pair wiring (the planted fault
+``tests/faults/pair_vref_misnamed.patch``) a scratch run at tt counted 174 and 38, a difference of 136.
 
 Figures
 -------
@@ -526,14 +566,14 @@ The four analog blocks are drawn by Magic scripts from the kit's device generato
    * - allodet_reference
      - 65.02 um by 63.20 um
      - 4109.3 um2
-     - 190.72 fF
+     - 196.69 fF
    * - allodet_phases
      - 54.06 um by 10.02 um
      - 541.7 um2
      - 132.32 fF
 
 The area and wiring figures are signoff's ``area_um2`` and ``wiring_fF`` of the core configuration
-(``signoff run signoff/core.toml`` on 2026-12-24), and the sizes are the bounding boxes of the GDS. The four
+(``signoff run signoff/core.toml`` of the final CI run, 2026-12-25), and the sizes are the bounding boxes of the GDS. The four
 cells take 6281.7 um2, of which the reference's filter sets 4109.3. The control logic's standard cells
 take 11015.2 um2 after clock tree synthesis and timing repair, placed in a core of 24251.3 um2 sized for
 40% utilisation of the synthesised cells (``signoff sim signoff/allodet.toml flow``, 2026-12-25, with the

@@ -44,33 +44,33 @@ at 11 pF, pin B at 10 pF and 0.5 pF between the pins.
 
 All four analog blocks are drawn by Magic scripts from the kit's device generators, and every bench of
 both configurations simulates their extracted netlists (capacitance only). Only the wiring between the
-blocks (`blocks/allodet_analog.sp`, 10 fF a net) and the route to the pad (50 fF) stay estimated.
+blocks (`blocks/allodet_channel.sp` and the two variants, 10 fF a net) and the route to the pad (50 fF) stay
+estimated.
 
 | cell | size | area | extracted wiring |
 | --- | --- | --- | --- |
 | allodet_transfer | 41.92 um by 34.92 um | 1463.8 um2 | 42.87 fF |
 | allodet_comparator | 7.50 um by 22.25 um | 166.9 um2 | 39.08 fF |
-| allodet_reference | 65.02 um by 63.20 um | 4109.3 um2 | 190.72 fF |
+| allodet_reference | 65.02 um by 63.20 um | 4109.3 um2 | 196.69 fF |
 | allodet_phases | 54.06 um by 10.02 um | 541.7 um2 | 132.32 fF |
 | analog total | | 6281.7 um2 | |
 
 The sizes are the cells' bounding boxes in the GDS that `make layout` writes, and the area and wiring are
-signoff's `area_um2` and `wiring_fF` (`signoff run signoff/core.toml`, 2026-12-24). The reference's size is
+signoff's `area_um2` and `wiring_fF` (`signoff run signoff/core.toml` of the final CI run, 2026-12-25). The reference's size is
 set by its filter, whose 62 um square plate lies over its devices.
 
 ## Results
 
-The figures were made by the final CI run (`.ci/run` in a fresh clone on two cores on 2026-12-24 at the
-commit "One SoC stand-in for every whole-circuit bench: window and the stored baseline are inputs tied by
-the deck, so the open-pin bench needs no second wrapper or bridge subcircuit", `signoff run` on
-`signoff/core.toml` and `signoff/allodet.toml`). Each comes from the whole circuit or a block bench with all four analog blocks
+The figures were made by the final CI run (`.ci/run` in a fresh clone on two cores on 2026-12-25 at the
+commit "Offset deck: rshunt beside abstol, as in the harness", `signoff run` on `signoff/core.toml` and
+`signoff/allodet.toml`). Each comes from the whole circuit or a block bench with all four analog blocks
 extracted, and the control logic in Icarus through d_cosim, except where the source column says model,
 RTL or routed. signoff's notes of that run name only kit cells (the block benches' buffers and inverters)
 as simulated from their SPICE netlists, and its table labels the rows of those benches and of the
 project's command benches "met on the schematic". Figures in parentheses were printed by the same runs at
 a corner that the row does not judge. resolve is the slower of the two signs, false_alarm is the largest
-shift of the four extremes from the corner's count at 1.2 V and 27 C, and transfer_drift and non_overlap
-are the worst of the four extremes at each corner.
+shift of the four extremes from the corner's count at 1.2 V and 27 C, and transfer_drift and the two
+non-overlap rows are the worst of the four extremes at each corner.
 
 | row | figure | source | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -78,43 +78,44 @@ are the worst of the four extremes at each corner.
 | function | conversion.flags_probe | extracted blocks | at least 1 | 1 | 1 | 1 |
 | probe | conversion.probe_counts | extracted blocks | at least 10 counts | 15 | 14 | 17 |
 | false_alarm | false_alarm.max_shift_counts | extracted blocks | at most 3 counts | 1 | 0 | 1 |
-| energy | conversion.energy_pj | extracted blocks | at most 200 pJ, tt | 148.1 | (81.6) | (647) |
+| energy | conversion.energy_pj | extracted blocks | at most 200 pJ, tt | 147.6 | (81.6) | (641) |
 | wake | wake.wake_us | extracted blocks | at most 20 us, ss | | 13.90 | |
 | sensitivity (stretch) | conversion.sensitivity_per_pf | extracted blocks | at least 14.5 counts/pF, tt | 15.34 | (14.03) | (16.85) |
-| yield | yield.count_ratio | model fed by extracted block runs | 0.9 to 1.1 at 3 sigma | 0.968 to 1.028 | | |
+| yield | yield.count_ratio | model fed by extracted block runs | 0.9 to 1.1 at 3 sigma | 0.970 to 1.035 | | |
 | resolve | comparator.resolve_ns | extracted | at most 125 ns | 4.60 | 6.24 | 4.29 |
 | noise | noise.input_noise_mv | extracted, .noise estimate | at most 0.5 mV rms | 0.213 | 0.189 | 0.242 |
-| startup | reference.settle_us | extracted | at most 20 us | 0.389 | 9.12 | 0.046 |
-| model_agreement | model.error_counts | model against extracted blocks | at most 3 counts | 0 | 0 | 1 |
+| startup | reference.settle_us | extracted | at most 20 us | 0.388 | 9.15 | 0.051 |
+| model_agreement | model.error_counts | model against extracted blocks | at most 3 counts | 0 | 1 | 1 |
 | logic_bench | logic.failures | RTL and model, Icarus | 0 | 0 | | |
 | logic_reset | logic.unknown_outputs | RTL, Icarus | 0 | 0 | | |
-| setup_slack | flow.setup_slack_ns | routed, slow and fast Liberty | at least 0 ns | 9.719 | | |
-| hold_slack | flow.hold_slack_ns | routed, slow and fast Liberty | at least 0 ns | 0.112 | | |
+| setup_slack | flow.setup_slack_ns | routed, slow and fast Liberty | at least 0 ns | 9.704 | | |
+| hold_slack | flow.hold_slack_ns | routed, slow and fast Liberty | at least 0 ns | 0.096 | | |
 | route | flow.route_violations | routed | 0 | 0 | | |
 | repeat (project) | conversion.repeat_counts | extracted blocks | at most 1 count | 0 | 0 | 0 |
 | open_pin (project) | open_pin.tamper | extracted blocks | at least 1, tt | 1 | | |
+| pair_probe (project) | pair_probe.difference_counts | extracted blocks, pair | 10 to 25 counts | 14 | 13 | 16 |
+| pair_flags (project) | pair_probe.tamper | extracted blocks, pair | at least 1 | 1 | 1 | 1 |
 | transfer_drift (project) | transfer.drift_counts | extracted | at most 0.2 counts | 0.165 | 0.043 | 1.43, unmet |
 | non_overlap (project) | transfer.gap_ns | extracted | 3 to 15 ns | 4.84 | 5.77 | 4.20 |
+| non_overlap_widest (project) | transfer.gap_widest_ns | extracted | at most 15 ns | 8.57 | 11.02 | 6.88 |
 | resolve (core) | comparator.resolve_ns, `core.toml` | extracted | at most 125 ns | 4.63 | 6.26 | 4.33 |
 | step (core) | transfer.step_counts, `core.toml` | extracted | 155 to 170 counts, tt | 158.9 | | |
-| startup (core) | reference.settle_us, `core.toml` | extracted reference | at most 20 us | 0.356 | 9.12 | 0.054 |
+| startup (core) | reference.settle_us, `core.toml` | extracted reference | at most 20 us | 0.381 | 9.08 | 0.045 |
 | non_overlap (core) | transfer.gap_ns, `core.toml` | extracted phase generator | 3 to 15 ns | 6.02 | 7.30 | 4.91 |
+| non_overlap_widest (core) | transfer.gap_widest_ns, `core.toml` | extracted phase generator | at most 15 ns | 6.38 | 9.72 | 5.46 |
 
-The core rows of startup and non_overlap run at each corner's own supply and temperature, and the core
-configuration runs the solver's default method, so its startup figures differ a little from the gear runs
-of `signoff/allodet.toml`. The false-alarm bench converted at 1.2 V and 27 C and at the four extremes at
-each corner: 160, 160, 160, 160 and 159 counts at tt (1.08 V at 0 and 70 C, then 1.32 V at 0 and 70 C),
-147 at all five at ss, and 175, 175, 174, 175 and 174 at ff. The model bench gave 160, 147 and 173 counts
+The core rows of startup and the non-overlap gaps run at each corner's own supply and temperature, and the
+core configuration runs the solver's default method, so its startup figures differ a little from the gear
+runs of `signoff/allodet.toml`. The false-alarm bench converted at 1.2 V and 27 C and at the four extremes
+at each corner: 160, 160, 160, 160 and 159 counts at tt (1.08 V at 0 and 70 C, then 1.32 V at 0 and 70 C),
+147 at all five at ss, and 175, 175, 174, 175 and 174 at ff. The model bench gave 160, 148 and 173 counts
 from the model against 160, 147 and 174 on transistors. The yield bench's block rows, all met: offset
-sigma 4.14 mV (at most 5), vref ratio error sigma 0.325 mV (at most 3), release step -0.89 to 0.91 mV at
-3 sigma (-4 to 4), step sigma 0.230 count (at most 0.3). All five planted faults of
-`signoff/allodet.toml` were caught (comparator latch by resolve, short delay in the phase generator's
-layout script by non_overlap, reference tap in the reference's layout script by yield, tamper compare and
-the off-by-one on window mode's lower compare by logic_bench), and `signoff/core.toml` gave SIGNOFF PASS with zero DRC errors, an LVS match of all four
-cells, its via fault caught by LVS and its short-delay fault by non_overlap. `signoff/allodet.toml` gave
-SIGNOFF OPEN with transfer_drift alone open. transfer_drift misses at ff and stands in `signoff/pending`
-after three recorded attempts (doc/failures.rst). The noise figure is an estimate from `.noise`, because
-ngspice has no periodic noise analysis, and it comes from the extracted comparator.
+sigma 3.98 mV (at most 5), vref ratio error sigma 0.527 mV (at most 3), release step -1.52 to 1.38 mV at
+3 sigma (-4 to 4), step sigma 0.230 count (at most 0.3). The pair's rows convert with pin A at 11 pF and
+pin B at 10 pF: 174 and 160 counts at tt, 161 and 148 at ss, 190 and 174 at ff, each with TAMPER high,
+and the pair conversion took 286.7 pJ at tt. All seven planted faults of `signoff/allodet.toml` were caught (comparator latch by resolve, short delay in the phase generator's layout script by non_overlap, reference tap in the reference's layout script by yield, tamper compare, the off-by-one on window mode's lower compare and the slip in the pair compare by logic_bench, and channel B's misnamed vref by pair_probe), and `signoff/core.toml` gave SIGNOFF PASS with zero DRC errors, an LVS match of all four cells, its via fault caught by LVS, its short-delay fault by non_overlap and its long-delay fault by non_overlap_widest. `signoff/allodet.toml` gave SIGNOFF OPEN with transfer_drift alone open. transfer_drift misses at ff and stands in
+`signoff/pending` after three recorded attempts (doc/failures.rst). The noise figure is an estimate from
+`.noise`, because ngspice has no periodic noise analysis, and it comes from the extracted comparator.
 
 The control has a window mode (`window` high), in which TAMPER also rises at a count at or below
 `baseline - threshold`, so a pin that loses capacitance is flagged (datasheet, Operation). The open_pin
@@ -165,17 +166,25 @@ gave SIGNOFF PASS in the final CI run, and `signoff/allodet.toml` SIGNOFF OPEN.
 ## Simulation time
 
 CI is judged on two cores against the machine's speed. The final CI run (`taskset -c 0,1 bash .ci/run` in
-a fresh clone with an empty HOME and `CI=true`, 2026-12-24, 22:09 to 23:11, the commit named under
-Results) took 3703 s of wall time and 112.2 core-minutes, the processor time of every process below `make
-test`; its spec stage of `signoff/allodet.toml` took 2801 s and its faults 731 s. The machine ran nothing
-else during it but `../shared/tools/machine-speed` on another core, which printed 60.1 s a minute after
-the run started and 65.8 s at its middle; on the idle machine 2 minutes after it ended it printed 65.5 s.
-CI took 62, 56 and 57 seconds for each second of those three figures, against the aim of 60. The same
-tool printed 51.3 s and 43.7 s earlier that evening on the same machine, so its figure moved by half
-within hours, and against those CI would take 72 to 85 seconds a second; `ci_time` stays in
-`signoff/pending` until a run is under 60 against every figure of its day. The single-conversion deck at
-tt (`make sim`) took 182 s on one core on the idle machine just after the run (2026-12-24, 23:14), and
-133 s at 21:42, when machine-speed printed 43.7 s.
+a fresh clone with an empty HOME and `CI=true`, 2026-12-25, 06:26 to 07:38, the commit named under
+Results) took 4310 s of wall time and 141.2 core-minutes, the processor time of every process below `make
+test`. Its spec stage of `signoff/allodet.toml` took 3184 s and its seven faults 929 s, and
+`signoff/core.toml` took 95 s for its rows and 95 s for its three faults. The machine ran nothing else
+during it but `../shared/tools/machine-speed` on core 7, which printed 53.4 s two minutes after the run
+started and 60.3 s at its middle, and 55.3 s six minutes after it ended (the third figure was taken
+late, on the idle machine). Against their median of 55.3 s CI took 78 seconds for each second of
+machine-speed (72 to 81 against the three), over the aim of 60, so `ci_time` stays in `signoff/pending`.
+The pair adds `pair_probe` at three corners and its vref fault at three more, six pair conversions of
+about twice a single one each (340 s against 175 s at tt on one core, `signoff sim` on 2026-12-25), and
+the core configuration a long-delay fault of three transfer runs, while the redrawn reference took 9% off
+the single-conversion deck (`make sim` side by side, below). The single-conversion deck at tt (`make sim`)
+took 138.6 s on one core just after the run (2026-12-25, 07:45), 2.5 times the median machine-speed.
+
+A CI run of the same day before it, on the commit "Design review K7: the deck's abort check", ended with
+row `model_agreement` unmeasured at ss (failure notes, "Offset deck operating point at ss with the
+harness's tolerance") and was stopped in its faults stage. The CI run of 2026-12-24 on the single SoC
+stand-in, before the pair, took 3703 s and 112.2 core-minutes, 56 to 62 seconds a second of the
+machine-speed figures taken during and after it.
 
 The CI run before it, on the commit "post: one reading of a deck's first conversion for the single and
 open-pin benches" (20:30 to 21:33, the same machine), took 3764 s and 113.9 core-minutes, with 51.3 s of
