@@ -443,3 +443,14 @@ The whole-circuit harness had met the same failure earlier and cured it with one
 every node. Fix: the offset deck takes ``rshunt=1e12`` beside ``abstol``. The model bench at ss then gave
 an offset of 0.37 mV and 148 counts from the model against 147 on transistors, and the yield bench at tt on
 30 samples gave the same figures as before the change (``signoff sim``, 2026-12-25).
+
+First long-delay fault caught for the wrong reason
+--------------------------------------------------
+
+The first cut of the planted fault for ``non_overlap_widest`` drew both delay devices 2.7 times as long
+(xdelay_high_p 16 um, xdelay_low_n 40 um). In ``signoff sim signoff/core.toml transfer`` on a patched copy
+(2026-12-25) it widened every gap, so the narrowest gap also left its row (16.5 ns at tt), and at ss the
+run stopped with 'timestep too small' in the pad's ESD diode, which would also have counted as caught.
+Fix: the patch lengthens xdelay_low_n alone (45 um), which moves only the gaps that it times: 19.9 ns
+widest against 6.70 ns narrowest at tt and 25.3 against 8.27 ns at ss, both runs converged, so only the
+new row catches it.
